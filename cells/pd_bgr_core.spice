@@ -1,0 +1,444 @@
+* pd_bgr_core: the current-mode (Banba) sub-1 V bandgap core of pitch-dew (architecture, sections 3 and 5;
+* specification, sections 3 and 4; design review, L1 and B3).
+* Ports: VDDA VSSA VA VB VBP VBPC VREF EN_EA
+*
+* Three equal branches of 1.0 uA, each 8 PMOS mirror units (the lead's unit, W=8 L=16, 125 nA, one finger)
+* with a W=8 L=2 low-voltage cascode on VBPC each, separate instances (a copy made with m= would share one
+* mismatch draw). Branch A feeds Q1 (1 unit of pnp_05v5) in parallel with R2a; branch B feeds R1 in series
+* with Q2 (8 units) in parallel with R2b; the error amplifier (pd_bgr_ea) holds V_A = V_B by driving VBP:
+*     I = V_BE1/R2 + V_T ln(8)/R1,     V_REF = I R_out = (R_out/R2) V_BE1 + (R_out/R1) V_T ln 8
+* Every resistor is a chain of one res_high_po_0p69 unit (L = 23.76 um, about 11.7 kOhm at tt 27 C): R1 = 10,
+* R2a = R2b = 106, R_out = 77 units, so V_REF and its temperature coefficient rest on counts only, and the
+* +514 ppm/K of the poly cancels in V_REF. The counts put V_REF at 0.900 V with the slope zero near 35 C
+* (the box over 0 to 70 C is about 16 ppm/C at tt), and I = 0.900 V / R_out = 1.0 uA.
+* Q1 sits in the centre of a 3 x 3 common-centroid array, the 8 units of Q2 around it.
+* VBPC: one unit (no cascode: it must conduct before VBPC exists) feeds a 1:1 NMOS turnaround whose output
+* pulls 125 nA through a W=0.42 L=16 PMOS (gate VBPC) over a diode copy of the cascode: the mirror unit
+* then sits at V_SD = 0.25 / 0.28 / 0.32 V (ss_cold / tt / ff_hot), against a V_SDsat of about 0.09 V.
+* Start-up (design review L1): a comparator senses the PTAT drop across R1 (V_B - V_E2 = I_Q2 R1, 54 mV at
+* the operating point) and releases only once it exceeds n V_T ln 2 (about 25 mV, itself PTAT): the
+* E2-side input is one lvt device, the B-side two; so the release needs the Q2 leg to carry about half its
+* nominal current at any temperature, not a fixed V_A. A zero-current detector (a leaker gated by VREF
+* against an NMOS gated by V_A) covers the state with no current at all. Either one raises EN_EA, which in
+* pd_bgr_ea holds the tail on and pushes the amplifier's first-stage output up, so the amplifier itself
+* pulls VBP down; once released EN_EA is 0 and the start-up draws the comparator's one unit (125 nA) and
+* the leaker (5 to 11 nA at ff, four L=20 um devices in series whose gates sit at V_REF).
+* Junction areas: AD = AS = 0.29 um x W, PD = PS = 2 (W + 0.29) um (single finger). Estimated wire loads
+* are marked as such at the end.
+.subckt pd_bgr_core VDDA VSSA VA VB VBP VBPC VREF EN_EA
+
+* --- branch A: 8 mirror units + 8 cascodes into VA -------------------------------------------------------
+XMPA1   sa1    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit, 125 nA; 8 a branch: pair 3 sigma about 0.6% (1024 um2 a branch)
+XMCA1   VA     VBPC   sa1    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ its own low-voltage cascode
+XMPA2   sa2    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCA2   VA     VBPC   sa2    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPA3   sa3    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCA3   VA     VBPC   sa3    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPA4   sa4    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCA4   VA     VBPC   sa4    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPA5   sa5    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCA5   VA     VBPC   sa5    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPA6   sa6    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCA6   VA     VBPC   sa6    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPA7   sa7    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCA7   VA     VBPC   sa7    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPA8   sa8    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCA8   VA     VBPC   sa8    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+
+* --- branch B: 8 mirror units + 8 cascodes into VB -------------------------------------------------------
+XMPB1   sb1    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit, 125 nA
+XMCB1   VB     VBPC   sb1    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ its own low-voltage cascode
+XMPB2   sb2    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCB2   VB     VBPC   sb2    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPB3   sb3    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCB3   VB     VBPC   sb3    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPB4   sb4    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCB4   VB     VBPC   sb4    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPB5   sb5    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCB5   VB     VBPC   sb5    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPB6   sb6    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCB6   VB     VBPC   sb6    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPB7   sb7    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCB7   VB     VBPC   sb7    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPB8   sb8    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCB8   VB     VBPC   sb8    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+
+* --- V_REF branch: 8 mirror units + 8 cascodes into R_out ------------------------------------------------
+XMPR1   sr1    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit, 125 nA: V_REF = 1.0 uA x R_out
+XMCR1   VREF   VBPC   sr1    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ its own low-voltage cascode
+XMPR2   sr2    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCR2   VREF   VBPC   sr2    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPR3   sr3    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCR3   VREF   VBPC   sr3    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPR4   sr4    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCR4   VREF   VBPC   sr4    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPR5   sr5    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCR5   VREF   VBPC   sr5    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPR6   sr6    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCR6   VREF   VBPC   sr6    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPR7   sr7    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCR7   VREF   VBPC   sr7    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMPR8   sr8    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMCR8   VREF   VBPC   sr8    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+
+* --- pnp_05v5 array, 3 x 3 common centroid: Q1 in the centre, Q2 = 8 units around it ----------------------
+* (collector and base are the substrate and the grounded n-well ring; emitter area ratio 1:8)
+XQ1    VSSA VSSA VA sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_1  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_2  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_3  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_4  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_5  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_6  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_7  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ2_8  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* --- R1 = 10 units (117 kOhm): sets the PTAT current V_T ln 8 / R1 = 0.46 uA ----------------------------------
+XR1_001 VB r1_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_002 r1_1 r1_2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_003 r1_2 r1_3 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_004 r1_3 r1_4 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_005 r1_4 r1_5 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_006 r1_5 r1_6 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_007 r1_6 r1_7 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_008 r1_7 r1_8 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_009 r1_8 r1_9 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR1_010 r1_9 E2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+
+* --- R2a = 106 units (1.24 MOhm): sets the CTAT current V_BE / R2 = 0.54 uA --------------------------------
+XR2A_001 VA r2a_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_002 r2a_1 r2a_2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_003 r2a_2 r2a_3 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_004 r2a_3 r2a_4 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_005 r2a_4 r2a_5 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_006 r2a_5 r2a_6 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_007 r2a_6 r2a_7 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_008 r2a_7 r2a_8 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_009 r2a_8 r2a_9 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_010 r2a_9 r2a_10 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_011 r2a_10 r2a_11 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_012 r2a_11 r2a_12 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_013 r2a_12 r2a_13 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_014 r2a_13 r2a_14 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_015 r2a_14 r2a_15 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_016 r2a_15 r2a_16 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_017 r2a_16 r2a_17 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_018 r2a_17 r2a_18 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_019 r2a_18 r2a_19 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_020 r2a_19 r2a_20 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_021 r2a_20 r2a_21 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_022 r2a_21 r2a_22 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_023 r2a_22 r2a_23 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_024 r2a_23 r2a_24 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_025 r2a_24 r2a_25 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_026 r2a_25 r2a_26 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_027 r2a_26 r2a_27 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_028 r2a_27 r2a_28 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_029 r2a_28 r2a_29 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_030 r2a_29 r2a_30 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_031 r2a_30 r2a_31 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_032 r2a_31 r2a_32 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_033 r2a_32 r2a_33 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_034 r2a_33 r2a_34 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_035 r2a_34 r2a_35 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_036 r2a_35 r2a_36 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_037 r2a_36 r2a_37 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_038 r2a_37 r2a_38 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_039 r2a_38 r2a_39 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_040 r2a_39 r2a_40 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_041 r2a_40 r2a_41 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_042 r2a_41 r2a_42 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_043 r2a_42 r2a_43 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_044 r2a_43 r2a_44 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_045 r2a_44 r2a_45 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_046 r2a_45 r2a_46 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_047 r2a_46 r2a_47 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_048 r2a_47 r2a_48 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_049 r2a_48 r2a_49 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_050 r2a_49 r2a_50 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_051 r2a_50 r2a_51 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_052 r2a_51 r2a_52 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_053 r2a_52 r2a_53 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_054 r2a_53 r2a_54 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_055 r2a_54 r2a_55 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_056 r2a_55 r2a_56 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_057 r2a_56 r2a_57 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_058 r2a_57 r2a_58 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_059 r2a_58 r2a_59 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_060 r2a_59 r2a_60 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_061 r2a_60 r2a_61 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_062 r2a_61 r2a_62 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_063 r2a_62 r2a_63 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_064 r2a_63 r2a_64 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_065 r2a_64 r2a_65 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_066 r2a_65 r2a_66 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_067 r2a_66 r2a_67 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_068 r2a_67 r2a_68 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_069 r2a_68 r2a_69 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_070 r2a_69 r2a_70 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_071 r2a_70 r2a_71 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_072 r2a_71 r2a_72 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_073 r2a_72 r2a_73 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_074 r2a_73 r2a_74 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_075 r2a_74 r2a_75 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_076 r2a_75 r2a_76 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_077 r2a_76 r2a_77 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_078 r2a_77 r2a_78 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_079 r2a_78 r2a_79 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_080 r2a_79 r2a_80 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_081 r2a_80 r2a_81 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_082 r2a_81 r2a_82 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_083 r2a_82 r2a_83 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_084 r2a_83 r2a_84 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_085 r2a_84 r2a_85 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_086 r2a_85 r2a_86 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_087 r2a_86 r2a_87 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_088 r2a_87 r2a_88 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_089 r2a_88 r2a_89 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_090 r2a_89 r2a_90 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_091 r2a_90 r2a_91 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_092 r2a_91 r2a_92 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_093 r2a_92 r2a_93 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_094 r2a_93 r2a_94 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_095 r2a_94 r2a_95 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_096 r2a_95 r2a_96 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_097 r2a_96 r2a_97 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_098 r2a_97 r2a_98 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_099 r2a_98 r2a_99 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_100 r2a_99 r2a_100 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_101 r2a_100 r2a_101 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_102 r2a_101 r2a_102 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_103 r2a_102 r2a_103 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_104 r2a_103 r2a_104 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_105 r2a_104 r2a_105 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2A_106 r2a_105 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+
+* --- R2b = 106 units (1.24 MOhm) ---------------------------------------------------------------------------
+XR2B_001 VB r2b_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_002 r2b_1 r2b_2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_003 r2b_2 r2b_3 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_004 r2b_3 r2b_4 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_005 r2b_4 r2b_5 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_006 r2b_5 r2b_6 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_007 r2b_6 r2b_7 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_008 r2b_7 r2b_8 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_009 r2b_8 r2b_9 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_010 r2b_9 r2b_10 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_011 r2b_10 r2b_11 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_012 r2b_11 r2b_12 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_013 r2b_12 r2b_13 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_014 r2b_13 r2b_14 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_015 r2b_14 r2b_15 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_016 r2b_15 r2b_16 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_017 r2b_16 r2b_17 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_018 r2b_17 r2b_18 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_019 r2b_18 r2b_19 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_020 r2b_19 r2b_20 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_021 r2b_20 r2b_21 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_022 r2b_21 r2b_22 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_023 r2b_22 r2b_23 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_024 r2b_23 r2b_24 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_025 r2b_24 r2b_25 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_026 r2b_25 r2b_26 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_027 r2b_26 r2b_27 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_028 r2b_27 r2b_28 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_029 r2b_28 r2b_29 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_030 r2b_29 r2b_30 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_031 r2b_30 r2b_31 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_032 r2b_31 r2b_32 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_033 r2b_32 r2b_33 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_034 r2b_33 r2b_34 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_035 r2b_34 r2b_35 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_036 r2b_35 r2b_36 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_037 r2b_36 r2b_37 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_038 r2b_37 r2b_38 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_039 r2b_38 r2b_39 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_040 r2b_39 r2b_40 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_041 r2b_40 r2b_41 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_042 r2b_41 r2b_42 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_043 r2b_42 r2b_43 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_044 r2b_43 r2b_44 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_045 r2b_44 r2b_45 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_046 r2b_45 r2b_46 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_047 r2b_46 r2b_47 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_048 r2b_47 r2b_48 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_049 r2b_48 r2b_49 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_050 r2b_49 r2b_50 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_051 r2b_50 r2b_51 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_052 r2b_51 r2b_52 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_053 r2b_52 r2b_53 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_054 r2b_53 r2b_54 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_055 r2b_54 r2b_55 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_056 r2b_55 r2b_56 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_057 r2b_56 r2b_57 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_058 r2b_57 r2b_58 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_059 r2b_58 r2b_59 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_060 r2b_59 r2b_60 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_061 r2b_60 r2b_61 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_062 r2b_61 r2b_62 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_063 r2b_62 r2b_63 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_064 r2b_63 r2b_64 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_065 r2b_64 r2b_65 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_066 r2b_65 r2b_66 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_067 r2b_66 r2b_67 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_068 r2b_67 r2b_68 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_069 r2b_68 r2b_69 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_070 r2b_69 r2b_70 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_071 r2b_70 r2b_71 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_072 r2b_71 r2b_72 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_073 r2b_72 r2b_73 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_074 r2b_73 r2b_74 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_075 r2b_74 r2b_75 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_076 r2b_75 r2b_76 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_077 r2b_76 r2b_77 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_078 r2b_77 r2b_78 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_079 r2b_78 r2b_79 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_080 r2b_79 r2b_80 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_081 r2b_80 r2b_81 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_082 r2b_81 r2b_82 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_083 r2b_82 r2b_83 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_084 r2b_83 r2b_84 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_085 r2b_84 r2b_85 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_086 r2b_85 r2b_86 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_087 r2b_86 r2b_87 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_088 r2b_87 r2b_88 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_089 r2b_88 r2b_89 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_090 r2b_89 r2b_90 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_091 r2b_90 r2b_91 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_092 r2b_91 r2b_92 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_093 r2b_92 r2b_93 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_094 r2b_93 r2b_94 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_095 r2b_94 r2b_95 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_096 r2b_95 r2b_96 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_097 r2b_96 r2b_97 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_098 r2b_97 r2b_98 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_099 r2b_98 r2b_99 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_100 r2b_99 r2b_100 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_101 r2b_100 r2b_101 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_102 r2b_101 r2b_102 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_103 r2b_102 r2b_103 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_104 r2b_103 r2b_104 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_105 r2b_104 r2b_105 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XR2B_106 r2b_105 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+
+* --- R_out = 77 units (0.90 MOhm) ---------------------------------------------------------------------------
+XROUT_001 VREF ro_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_002 ro_1 ro_2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_003 ro_2 ro_3 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_004 ro_3 ro_4 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_005 ro_4 ro_5 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_006 ro_5 ro_6 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_007 ro_6 ro_7 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_008 ro_7 ro_8 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_009 ro_8 ro_9 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_010 ro_9 ro_10 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_011 ro_10 ro_11 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_012 ro_11 ro_12 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_013 ro_12 ro_13 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_014 ro_13 ro_14 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_015 ro_14 ro_15 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_016 ro_15 ro_16 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_017 ro_16 ro_17 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_018 ro_17 ro_18 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_019 ro_18 ro_19 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_020 ro_19 ro_20 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_021 ro_20 ro_21 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_022 ro_21 ro_22 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_023 ro_22 ro_23 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_024 ro_23 ro_24 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_025 ro_24 ro_25 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_026 ro_25 ro_26 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_027 ro_26 ro_27 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_028 ro_27 ro_28 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_029 ro_28 ro_29 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_030 ro_29 ro_30 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_031 ro_30 ro_31 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_032 ro_31 ro_32 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_033 ro_32 ro_33 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_034 ro_33 ro_34 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_035 ro_34 ro_35 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_036 ro_35 ro_36 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_037 ro_36 ro_37 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_038 ro_37 ro_38 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_039 ro_38 ro_39 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_040 ro_39 ro_40 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_041 ro_40 ro_41 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_042 ro_41 ro_42 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_043 ro_42 ro_43 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_044 ro_43 ro_44 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_045 ro_44 ro_45 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_046 ro_45 ro_46 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_047 ro_46 ro_47 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_048 ro_47 ro_48 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_049 ro_48 ro_49 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_050 ro_49 ro_50 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_051 ro_50 ro_51 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_052 ro_51 ro_52 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_053 ro_52 ro_53 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_054 ro_53 ro_54 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_055 ro_54 ro_55 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_056 ro_55 ro_56 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_057 ro_56 ro_57 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_058 ro_57 ro_58 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_059 ro_58 ro_59 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_060 ro_59 ro_60 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_061 ro_60 ro_61 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_062 ro_61 ro_62 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_063 ro_62 ro_63 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_064 ro_63 ro_64 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_065 ro_64 ro_65 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_066 ro_65 ro_66 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_067 ro_66 ro_67 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_068 ro_67 ro_68 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_069 ro_68 ro_69 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_070 ro_69 ro_70 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_071 ro_70 ro_71 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_072 ro_71 ro_72 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_073 ro_72 ro_73 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_074 ro_73 ro_74 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_075 ro_74 ro_75 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_076 ro_75 ro_76 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+XROUT_077 ro_76 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
+
+* --- V_REF decoupling: 10 pF of MIM (at most 20 pF; R_out C = 9 us keeps start-up inside 100 us) ---------
+XCREF   VREF   VSSA   sky130_fd_pr__cap_mim_m3_1 W=70.7 L=70.7
+
+* --- VBPC generator --------------------------------------------------------------------------------------
+XMPC    nbc    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit, 125 nA, no cascode (VBPC does not exist yet)
+XMN1    nbc    nbc    VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ 1:1 turnaround
+XMN2    VBPC   nbc    VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMB     bbx    VBPC   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=16 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ weak device in triode: its V_SD (0.27 V) is the unit V_SD
+XMD     VBPC   VBPC   bbx    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ diode copy of the cascode
+
+* --- start-up: PTAT comparator across R1 (release when V_B - V_E2 > n V_T ln 2) ----------------------------
+XMST    st_t   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit as tail, 125 nA (no cascode: headroom)
+XMSA1   EN_CMP VB     st_t   st_t   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  $ B side: two devices; weak inversion, own n-well
+XMSA2   EN_CMP VB     st_t   st_t   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+XMSB    st_d   E2     st_t   st_t   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  $ E2 side: one device; 32 um2: sigma about 1.9 mV
+XMSN1   st_d   st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ mirror; EN_CMP low (released) once I(XMSB) > I(XMSA)
+XMSN2   EN_CMP st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+
+* --- start-up: zero-current detector (Z high while no current flows anywhere) ----------------------------
+XMLK1   lk1    VREF   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ leaker: strong at V_REF = 0, 5 to 11 nA at V_REF = 0.9 V
+XMLK2   lk2    VREF   lk1    VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMLK3   lk3    VREF   lk2    VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMLK4   Z      VREF   lk3    VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMZ     Z      VA     VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ pulls Z low as soon as V_A rises
+XCZ     VDDA   Z      sky130_fd_pr__cap_mim_m3_1 W=8.0 L=8.0  $ lifts Z with a fast supply ramp
+
+* --- start-up: EN_EA = EN_CMP or Z (NOR + inverter, static CMOS: no current once released) ---------------
+XMNA    STB    EN_CMP VSSA   VSSA   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ low-Vt: EN_CMP high reaches only about 0.5 V
+XMNB    STB    Z      VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMPA    nor1   Z      VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ weak pull-ups: the NOR trips low
+XMPB    STB    EN_CMP nor1   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMIP    EN_EA  STB    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMIN    EN_EA  STB    VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+
+* --- estimated wire loads (not drawn yet; metal 1-2 over field, about 0.1 fF/um) --------------------------
+Cw_vbp  VBP  VSSA 40f   $ estimated: VBP runs over all 26 unit gates of the core (about 400 um)
+Cw_vbpc VBPC VSSA 25f   $ estimated: 24 cascode gates
+Cw_va   VA   VSSA 10f   $ estimated
+Cw_vb   VB   VSSA 10f   $ estimated
+Cw_e2   E2   VSSA 10f   $ estimated: Q2 emitter straps
+Cw_vref VREF VSSA 10f   $ estimated
+.ends pd_bgr_core

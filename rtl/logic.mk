@@ -1,0 +1,43 @@
+# Make rules of the logic (rtl/pd_logic.sv), included by the project's top Makefile and run from the
+# project's root. Build products go under build/logic/.
+#
+#   make logic-bench   compile and run the self-checking Icarus bench; prints one 'failures = N' and one
+#                      'unknown_outputs = N' line; fails only when the compile or the simulation fails
+#   make cosim         the compiled logic that ngspice's d_cosim loads (benches/lib/pd_logic_cosim.spice)
+#   make cosim-demo    run tests/cases/cosim_demo.sp in ngspice 45 and print its figures and CPU time
+
+LOGIC_BUILD   := build/logic
+LOGIC_RTL     := rtl/pd_logic.sv
+LOGIC_TB      := tb/pd_fe.sv tb/pd_logic_tb.sv
+LOGIC_IVERILOG = iverilog -g2012 -Wall
+
+.PHONY: logic-bench cosim cosim-demo
+
+$(LOGIC_BUILD):
+	@mkdir -p $@
+
+$(LOGIC_BUILD)/pd_logic_tb.vvp: $(LOGIC_RTL) $(LOGIC_TB) | $(LOGIC_BUILD)
+	$(LOGIC_IVERILOG) -s pd_logic_tb -o $@ $(LOGIC_RTL) $(LOGIC_TB)
+
+# The bench prints PASS or FAIL for each case; its two figure lines are checked to be there, so that a
+# simulation that stopped early fails here instead of reporting nothing.
+logic-bench: $(LOGIC_BUILD)/pd_logic_tb.vvp
+	@vvp -n $< > $(LOGIC_BUILD)/pd_logic_tb.log; status=$$?; \
+	 grep -v '\$$finish called' $(LOGIC_BUILD)/pd_logic_tb.log; \
+	 test $$status -eq 0 && \
+	 test $$(grep -c '^failures = [0-9]*$$' $(LOGIC_BUILD)/pd_logic_tb.log) -eq 1 && \
+	 test $$(grep -c '^unknown_outputs = [0-9]*$$' $(LOGIC_BUILD)/pd_logic_tb.log) -eq 1
+
+# d_cosim (ivlng) runs the first top-level module it finds, so pd_logic is compiled alone.
+$(LOGIC_BUILD)/pd_logic.vvp: $(LOGIC_RTL) | $(LOGIC_BUILD)
+	$(LOGIC_IVERILOG) -s pd_logic -o $@ $(LOGIC_RTL)
+
+cosim: $(LOGIC_BUILD)/pd_logic.vvp
+
+# Plain ngspice does not know $ROOT (signoff puts the project's root in its place): the demo and the
+# subcircuit are copied to build/logic/ with the root written in, as signoff does.
+cosim-demo: cosim
+	@sed 's|$$ROOT|$(CURDIR)|g' benches/lib/pd_logic_cosim.spice > $(LOGIC_BUILD)/pd_logic_cosim.spice
+	@sed -e 's|$$ROOT/benches/lib/pd_logic_cosim.spice|pd_logic_cosim.spice|' -e 's|$$ROOT|$(CURDIR)|g' \
+	  tests/cases/cosim_demo.sp > $(LOGIC_BUILD)/cosim_demo.sp
+	cd $(LOGIC_BUILD) && ngspice -b cosim_demo.sp
