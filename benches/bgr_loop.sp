@@ -36,10 +36,7 @@ let vref_op = v(vref)
 let m1 = abs(@m.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m2 = abs(@m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let t1 = abs(@m.xea.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
-let t2 = abs(@m.xea.xmt2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xmt2.msky130_fd_pr__pfet_01v8[vdsat])
-let t3 = abs(@m.xea.xmt3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xmt3.msky130_fd_pr__pfet_01v8[vdsat])
-let t4 = abs(@m.xea.xmt4.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xmt4.msky130_fd_pr__pfet_01v8[vdsat])
-compose mlist values $&m1 $&m2 $&t1 $&t2 $&t3 $&t4
+compose mlist values $&m1 $&m2 $&t1
 let sat_margin_mv = 1000 * vecmin(mlist)
 set s_vref = "$&vref_op"
 set s_sat = "$&sat_margin_mv"

@@ -26,9 +26,6 @@ save v(vref) v(xbgr.en_ea)
 + @m.xbgr.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbgr.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xbgr.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xbgr.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xbgr.xea.xmt1.msky130_fd_pr__pfet_01v8[vds] @m.xbgr.xea.xmt1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xbgr.xea.xmt2.msky130_fd_pr__pfet_01v8[vds] @m.xbgr.xea.xmt2.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xbgr.xea.xmt3.msky130_fd_pr__pfet_01v8[vds] @m.xbgr.xea.xmt3.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xbgr.xea.xmt4.msky130_fd_pr__pfet_01v8[vds] @m.xbgr.xea.xmt4.msky130_fd_pr__pfet_01v8[vdsat]
 tran 0.2u 150u 0 0.5u
 meas tran vref_avg avg v(vref) from=140u to=150u
 meas tran en_end find v(xbgr.en_ea) at=150u
@@ -39,10 +36,7 @@ let n = length(time) - 1
 let m1 = abs(@m.xbgr.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vds][n]) - abs(@m.xbgr.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat][n])
 let m2 = abs(@m.xbgr.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vds][n]) - abs(@m.xbgr.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vdsat][n])
 let t1 = abs(@m.xbgr.xea.xmt1.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xbgr.xea.xmt1.msky130_fd_pr__pfet_01v8[vdsat][n])
-let t2 = abs(@m.xbgr.xea.xmt2.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xbgr.xea.xmt2.msky130_fd_pr__pfet_01v8[vdsat][n])
-let t3 = abs(@m.xbgr.xea.xmt3.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xbgr.xea.xmt3.msky130_fd_pr__pfet_01v8[vdsat][n])
-let t4 = abs(@m.xbgr.xea.xmt4.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xbgr.xea.xmt4.msky130_fd_pr__pfet_01v8[vdsat][n])
-compose mlist values $&m1 $&m2 $&t1 $&t2 $&t3 $&t4
+compose mlist values $&m1 $&m2 $&t1
 let sat_margin_mv = 1000 * vecmin(mlist)
 echo "sat_margin_mv = $&sat_margin_mv"
 .endc

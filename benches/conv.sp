@@ -5,6 +5,11 @@
 * 1 kOhm with 2 ns edges. Raw values are printed as 'conv_raw: name = value'; scripts/conv_post.tcl
 * turns them into the figures count, interval_counts, shift_counts (magnitude) with shift_signed, idd_ua
 * and vxy_uv.
+* Simulator accuracy: reltol 1e-3 (the ngspice default) here, against 1e-4 in the other benches. The
+* carrier's edges set the time step; at 1e-4 a conversion took over 35 minutes on one thread. The count
+* rests on linear nodes (X, Y charged by the current source), where Newton's method converges to far below
+* the tolerance, and the interval is measured at the comparator's output edge.
+.options reltol=1e-3
 .include cells/pd_bgr.spice
 .include cells/pd_afe.spice
 .include benches/lib/pd_logic_cosim.spice

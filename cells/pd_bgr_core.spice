@@ -3,8 +3,10 @@
 * Ports: VDDA VSSA VA VB VBP VBPC VREF EN_EA
 *
 * Three equal branches of 1.0 uA, each 8 PMOS mirror units (the lead's unit, W=8 L=16, 125 nA, one finger)
-* with a W=8 L=2 low-voltage cascode on VBPC each, separate instances (a copy made with m= would share one
-* mismatch draw). Branch A feeds Q1 (1 unit of pnp_05v5) in parallel with R2a; branch B feeds R1 in series
+* with a W=8 L=2 low-voltage cascode on VBPC each. A branch's 8 units and their cascodes are one instance
+* each with m = 8 and mult = 8: ngspice multiplies the instance by m and the kit's mismatch term divides by
+* sqrt(W L mult), so the branch draws the mismatch of the average of its 8 units, as 8 separate units on
+* the branch's nodes do, at an eighth of the simulation cost; the branches draw independently. Branch A feeds Q1 (1 unit of pnp_05v5) in parallel with R2a; branch B feeds R1 in series
 * with Q2 (8 units) in parallel with R2b; the error amplifier (pd_bgr_ea) holds V_A = V_B by driving VBP:
 *     I = V_BE1/R2 + V_T ln(8)/R1,     V_REF = I R_out = (R_out/R2) V_BE1 + (R_out/R1) V_T ln 8
 * Every resistor is a chain of one res_high_po_0p69 unit (L = 23.76 um, about 11.7 kOhm at tt 27 C): R1 = 10,
@@ -28,58 +30,16 @@
 .subckt pd_bgr_core VDDA VSSA VA VB VBP VBPC VREF EN_EA
 
 * --- branch A: 8 mirror units + 8 cascodes into VA -------------------------------------------------------
-XMPA1   sa1    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit, 125 nA; 8 a branch: pair 3 sigma about 0.6% (1024 um2 a branch)
-XMCA1   VA     VBPC   sa1    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ its own low-voltage cascode
-XMPA2   sa2    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCA2   VA     VBPC   sa2    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPA3   sa3    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCA3   VA     VBPC   sa3    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPA4   sa4    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCA4   VA     VBPC   sa4    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPA5   sa5    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCA5   VA     VBPC   sa5    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPA6   sa6    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCA6   VA     VBPC   sa6    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPA7   sa7    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCA7   VA     VBPC   sa7    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPA8   sa8    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCA8   VA     VBPC   sa8    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMMA     sa     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ 8 mirror units of 125 nA; pair 3 sigma about 0.6% (1024 um2 a branch)
+XMKA     VA     VBPC   sa     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ each unit's own low-voltage cascode
 
 * --- branch B: 8 mirror units + 8 cascodes into VB -------------------------------------------------------
-XMPB1   sb1    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit, 125 nA
-XMCB1   VB     VBPC   sb1    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ its own low-voltage cascode
-XMPB2   sb2    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCB2   VB     VBPC   sb2    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPB3   sb3    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCB3   VB     VBPC   sb3    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPB4   sb4    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCB4   VB     VBPC   sb4    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPB5   sb5    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCB5   VB     VBPC   sb5    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPB6   sb6    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCB6   VB     VBPC   sb6    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPB7   sb7    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCB7   VB     VBPC   sb7    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPB8   sb8    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCB8   VB     VBPC   sb8    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMMB     sb     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ 8 mirror units of 125 nA
+XMKB     VB     VBPC   sb     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ each unit's own low-voltage cascode
 
 * --- V_REF branch: 8 mirror units + 8 cascodes into R_out ------------------------------------------------
-XMPR1   sr1    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit, 125 nA: V_REF = 1.0 uA x R_out
-XMCR1   VREF   VBPC   sr1    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ its own low-voltage cascode
-XMPR2   sr2    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCR2   VREF   VBPC   sr2    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPR3   sr3    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCR3   VREF   VBPC   sr3    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPR4   sr4    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCR4   VREF   VBPC   sr4    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPR5   sr5    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCR5   VREF   VBPC   sr5    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPR6   sr6    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCR6   VREF   VBPC   sr6    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPR7   sr7    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCR7   VREF   VBPC   sr7    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMPR8   sr8    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMCR8   VREF   VBPC   sr8    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMMR     sr     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ 8 mirror units of 125 nA: V_REF = 1.0 uA x R_out
+XMKR     VREF     VBPC   sr     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ each unit's own low-voltage cascode
 
 * --- pnp_05v5 array, 3 x 3 common centroid: Q1 in the centre, Q2 = 8 units around it ----------------------
 * (collector and base are the substrate and the grounded n-well ring; emitter area ratio 1:8)

@@ -22,13 +22,14 @@
 * stage 2 pulls VBP down, its slope set by that current over Cc.
 * Current: 0.5 (tail) + 0.125 (cascode bias) + 1.0 (stage 2) = 1.6 uA.
 * Junction areas: AD = AS = 0.29 um x W, PD = PS = 2 (W + 0.29) um (single finger).
+* Equal devices in parallel (all four terminals shared) are one instance with m = N and mult = N: ngspice
+* multiplies the instance by m, and the kit's mismatch term divides by sqrt(W L mult), so the group draws
+* the mismatch of the average of its N devices, as N separate devices on the same nodes do, at a fraction
+* of the simulation cost (the whole-circuit conversion runs every parallel device at every time point).
 .subckt pd_bgr_ea VDDA VSSA INP INM OUT VBP EN
 
 * --- tail: 4 copies of the core's mirror unit (500 nA) ----------------------------------------------------
-XMT1    TAIL   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit copy, 125 nA
-XMT2    TAIL   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMT3    TAIL   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMT4    TAIL   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMT1 TAIL   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=4 mult=4  $ mirror unit copy, 125 nA
 
 * --- start-up hooks (EN high: hold the tail on, push the first-stage output up) --------------------------
 XMI1    ENB    EN     VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
@@ -52,14 +53,7 @@ XMBN    VCN    VCN    VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=20 AD=0.29 AS=
 
 * --- stage 2: M5 into 8 diode-connected mirror units (1 uA) -----------------------------------------------
 XM5     OUT    O1     VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ weak inversion at 1 uA: its gm sets the pole at VBP (30 pF of gates)
-XMD1    OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ diode-connected mirror unit, 125 nA
-XMD2    OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMD3    OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMD4    OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMD5    OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMD6    OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMD7    OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMD8    OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMD1 OUT    OUT    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ diode-connected mirror unit, 125 nA
 
 * --- Miller capacitor -------------------------------------------------------------------------------------
 XCC     OUT    O1     sky130_fd_pr__cap_mim_m3_1 W=122.5 L=122.5  $ 30 pF: Miller slew 0.5 uA / Cc = 17 mV/us, below the diodes' pull-up

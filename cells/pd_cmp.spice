@@ -16,6 +16,10 @@
 * Bias: one copy of the core mirror unit (W=8 L=16 at VBP, 125 nA) into an NMOS diode; every other
 * bias current is a count of that diode's device. No VBPC port: the unit sits alone.
 * Junction areas: AD = AS = 0.29 um x W, PD = PS = 2 (W + 0.29) um.
+* Equal devices in parallel (all four terminals shared) are one instance with m = N and mult = N: ngspice
+* multiplies the instance by m, and the kit's mismatch term divides by sqrt(W L mult), so the group draws
+* the mismatch of the average of its N devices, as N separate devices on the same nodes do, at a fraction
+* of the simulation cost (the whole-circuit conversion runs every parallel device at every time point).
 .subckt pd_cmp VDDA VSSA INP INM OUT VBP
 
 * --- bias: core unit copy into one NMOS bias device (nfet_01v8_lvt W=1 L=20, 125 nA) -------------------
@@ -25,49 +29,31 @@ XMB0  NBN  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16
 XMNB0 NBN  NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * --- follower sinks, 4 devices each (500 nA) ------------------------------------------------------------
-XMNF1 SP   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMNF2 SP   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMNF3 SP   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMNF4 SP   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMNF5 SN   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMNF6 SN   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMNF7 SN   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMNF8 SN   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMNF1 SP   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=4 mult=4
+XMNF5 SN   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=4 mult=4
 * --- matched source followers nfet_01v8_lvt W=16 L=16 (sigma dVt about 0.5 mV a pair), weak inversion;
 * the lvt follower shifts by about 0.35 V, which leaves the pair's tail 0.5 V at CM 0.95 V, 1.62 V, 0 C
 XMSP  VDDA INP  SP   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 XMSN  VDDA INM  SN   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 
 * --- local PMOS bias: 2 NMOS bias devices (250 nA) into a PMOS diode W=4 L=4 ---------------------------
-XMNP1 NBP  NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMNP2 NBP  NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMNP1 NBP  NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=2 mult=2
 XMPD  NBP  NBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 * tail: 4 PMOS units (1.0 uA); V_SD 0.6 V at CM 0.95 V, 1.62 V, 0 C
-XMT1  TAIL NBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XMT2  TAIL NBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XMT3  TAIL NBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XMT4  TAIL NBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMT1 TAIL NBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=4 AD=1.16 AS=1.16 PD=8.58 PS=8.58 m=4 mult=4
 
 * --- input pair: pfet_01v8_lvt, two W=32 L=8 a side (512 um2: sigma dVt about 0.5 mV a side), body to
 * TAIL; W/L = 4 keeps it in weak inversion (gm/I about 25), which divides the loads' mismatch
-XM1A  D1   SP   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=32 L=8 AD=9.28 AS=9.28 PD=64.58 PS=64.58
-XM1B  D1   SP   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=32 L=8 AD=9.28 AS=9.28 PD=64.58 PS=64.58
-XM2A  D2   SN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=32 L=8 AD=9.28 AS=9.28 PD=64.58 PS=64.58
-XM2B  D2   SN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=32 L=8 AD=9.28 AS=9.28 PD=64.58 PS=64.58
+XM1A D1   SP   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=32 L=8 AD=9.28 AS=9.28 PD=64.58 PS=64.58 m=2 mult=2
+XM2A D2   SN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=32 L=8 AD=9.28 AS=9.28 PD=64.58 PS=64.58 m=2 mult=2
 * --- stage-1 loads, nfet_01v8_lvt units W=0.5 L=20: diode 3 units, cross-coupled 2 units a side ----------
 * (strong inversion at 100 nA a unit, gm/I about 8, a third of the pair's, so their mismatch is divided;
 * gain gm_pair/(gm_diode - gm_cross) about 15; the cross pair stays a third weaker than the diodes, so no
 * hysteresis even with 30% mismatch)
-XM3A  D1   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM3B  D1   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM3C  D1   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM4A  D2   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM4B  D2   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM4C  D2   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM3X  D1   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM3Y  D1   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM4X  D2   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XM4Y  D2   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XM3A D1   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58 m=3 mult=3
+XM4A D2   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58 m=3 mult=3
+XM3X D1   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58 m=2 mult=2
+XM4X D2   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58 m=2 mult=2
 
 * --- stage 2: one load unit on each of D1, D2 (100 nA each at balance) into a PMOS mirror; O2 -----------------------
 XM5   O1   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58

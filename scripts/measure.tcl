@@ -120,3 +120,22 @@ proc ::pd::print_figures {fig} {
         }
     }
 }
+
+# Reads the figures of the conv bench from the output of `signoff sim ... conv` (make count).
+proc ::pd::sim_figures {path} {
+    # signoff sim prints one line a run: 'BENCH CORNER: name=value, name=value, ...'
+    set fh [open $path r]; set text [read $fh]; close $fh
+    foreach line [split $text \n] {
+        if {[regexp {^conv \S+: (.*)$} $line -> body]} {
+            set d [dict create]
+            foreach item [split $body ,] {
+                if {![regexp {^\s*([A-Za-z_]\w*)=(\S+)\s*$} $item -> k v]} {
+                    error "unparsed item '$item' in: $line"
+                }
+                dict set d $k $v
+            }
+            return $d
+        }
+    }
+    error "no conv line in $path"
+}

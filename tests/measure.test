@@ -83,4 +83,21 @@ test conv-7 {the post script exits 1 when a value is missing} -setup {
     removeFile missing.log
 } -match glob -result {{CHILDSTATUS * 1} 1}
 
+test sim-1 {the conv line of signoff sim gives its figures} -setup {
+    set f [makeFile "conv tt: count=2725, interval_counts=2724.1, shift_signed=-0.3\nNot a sign-off.\n" sim.log]
+} -body {
+    set d [::pd::sim_figures $f]
+    list [dict get $d count] [dict get $d shift_signed]
+} -cleanup {
+    removeFile sim.log
+} -result {2725 -0.3}
+
+test sim-2 {an output without a conv line is an error} -setup {
+    set f [makeFile "conv tt: ngspice had not finished\n" sim.log]
+} -body {
+    ::pd::sim_figures $f
+} -cleanup {
+    removeFile sim.log
+} -returnCodes error -match glob -result {unparsed item*}
+
 cleanupTests

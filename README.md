@@ -1,0 +1,74 @@
+# pitch-dew
+
+pitch-dew is a capacitance-to-count humidity readout IP for a 13.56 MHz NFC sensor tag, in SKY130 at
+1.8 V (1.62 to 1.98 V, 0 to 70 °C). A current-mode sub-1 V bandgap sets V_REF = 0.900 V and, from the same
+PTAT-plus-CTAT current, a trimmed charge current near 100 nA. A parasitic-cancelling capacitance-to-time
+conversion charges the sensor and counts the recovered carrier: one comparator makes both threshold
+crossings, so the count follows C_RH·V_REF·f/I_charge, ignores both parasitics, and its offset only scales
+the gain. At 30% RH it gives 2660 counts after trim; the 12-bit COUNT saturates at 4095.
+
+Everything here is schematic-level: no block is drawn yet. The specification, its locked rows and the plan
+live in the project's shared documents (the specification, the architecture, the design review and the
+tool notes).
+
+## Block diagram
+
+    CLK ─1 kΩ─► clock buffer ─► pd_logic (SystemVerilog: sequencer, 13-bit phase timer, two-flop
+    RST_N, START ───────────►   synchroniser, 12-bit saturating counter) ─► COUNT[11:0], DONE, ERR, READY
+                                      │ S0..S4 (kit buffers)            ▲ cmp (kit buffer)
+      ┌───────────────────────────────▼─────────────────────────────────┼──────────────────────────┐
+      │ pd_bgr_core ─VA,VB─► pd_bgr_ea ─VBP─► core mirrors               │                          │
+      │   Q1:Q2 = 1:8 pnp_05v5, R1, R2a/b, R_out (res_high_po units),    │                          │
+      │   start-up on sensed PTAT current ─────────► VREF ───────────► pd_cmp (INM)                 │
+      │   VBP, VBPC ─► pd_ichg (TRIM[4:0]) ─ICH─► pd_sw ─A─┬─S1─ X ─────► pd_cmp (INP)               │
+      │                                       S0 or DUMP   └─S2─ Y      S3: X to 0, S4: Y to 0       │
+      └────────────────────────────────────────────────────────────────────────────────────────────┘
+                   X ──┤C_RH├── Y;  C_p1 from X and C_p2 from Y to ground (the sensor, outside the IP)
+
+| block | file | what |
+|---|---|---|
+| pd_bgr_core | cells/pd_bgr_core.spice | Banba core, three 1 µA branches of cascoded PMOS units, Q1:Q2 = 1:8, all resistors counts of one res_high_po unit, start-up that releases on the PTAT drop across R1 and holds the amplifier's tail on until then |
+| pd_bgr_ea | cells/pd_bgr_ea.spice | two-stage Miller amplifier, low-Vt input pair of 900 µm² a side in its own well, 30 pF MIM compensation |
+| pd_ichg | cells/pd_ichg.spice | cascoded charge source, 37 + 1/2/4/8/16 units of 1.953 nA, every ratio a count of one device geometry; DUMP sink |
+| pd_cmp | cells/pd_cmp.spice | low-Vt PMOS-input comparator behind matched NMOS level shifters, preamplifier plus current-comparison stage |
+| pd_sw | cells/pd_sw.spice | S0..S4: transmission gates with half-size dummies, make-before-break steering of ICH, matched dummy load on Y |
+| pd_bgr, pd_afe | cells/pd_bgr.spice, cells/pd_afe.spice | levels above (core + amplifier; all five blocks), included by the benches |
+| pd_logic | rtl/pd_logic.sv | the sequence RESET, PRE, ELIM, MEAS, DONE with break-before-make gaps; PRE ends asynchronously on cmp |
+
+Ports of the IP: VDDA, VSSA, VDDD, VSSD, CLK, RST_N, START, TRIM[4:0] (default 01101), X, Y, VREF,
+COUNT[11:0], DONE, ERR, READY. START: a synchronised rise of START while READY and idle (or in DONE)
+starts one conversion; START must return low before its next rise counts; minimum pulse width, high and
+low, two carrier cycles. READY rises 2048 cycles after reset release. ERR marks a conversion that timed
+out (COUNT = 4095). The count assumes an unbroken carrier: a pause of k cycles during the measurement
+lowers COUNT by k (the logic cannot see it; a carrier monitor is planned beyond the specification).
+
+## Results
+
+Every figure is schematic unless it says model; none is extracted yet (nothing is drawn). Each names the
+command that made it; `signoff sim` runs are from the project's root after `make cosim`.
+
+RESULTS_TABLE
+
+## Commands
+
+    make count     # builds the logic's simulation view and runs the whole circuit at tt: one conversion
+                   # at nominal parasitics and one at half; prints the count and the interval
+    make test      # builds everything from source, runs the Tcl test suite (tests/all.tcl) and
+                   # `signoff run` on each configuration in signoff/, then prints signoff/pending
+
+`.ci/run` installs what the project uses, calls `make test` and ends with 'N passed, N failed'.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`); it is not
+part of this repository. `signoff run signoff/pitch_dew.toml` judges every row of the specification at the
+typical, slow-cold and fast-hot corners, with fixed-seed mismatch where matching matters. Its last line
+is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
+stands in signoff/pending, the list of rows not met and parts not built yet, which `make test` prints.
+
+## Layout of the repository
+
+    cells/      hand-written SPICE, one block a file          rtl/      the logic (SystemVerilog)
+    benches/    plain ngspice decks, one a sign-off bench      tb/       the logic's Icarus bench
+    scripts/    Tcl measurements (scripts/measure.tcl)         tests/    tcltest suite, cases, faults
+    signoff/    configuration, locked limits copy, pending     docs/     review table, failures
