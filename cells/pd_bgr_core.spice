@@ -379,18 +379,18 @@ XMSN1   st_d   st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0
 XMSN2   EN_CMP st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * --- start-up: zero-current detector (Z high while no current flows anywhere) ----------------------------
-XMLK1   lk1    VREF   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ leaker: strong at V_REF = 0, 5 to 11 nA at V_REF = 0.9 V
-XMLK2   lk2    VREF   lk1    VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMLK3   lk3    VREF   lk2    VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMLK4   Z      VREF   lk3    VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMLK1   lk1    VREF   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ leaker: strong at V_REF = 0, 5 to 11 nA at V_REF = 0.9 V
+XMLK2   lk2    VREF   lk1    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XMLK3   lk3    VREF   lk2    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
+XMLK4   Z      VREF   lk3    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMZ     Z      VA     VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ pulls Z low as soon as V_A rises
 XCZ     VDDA   Z      sky130_fd_pr__cap_mim_m3_1 W=8.0 L=8.0  $ lifts Z with a fast supply ramp
 
 * --- start-up: EN_EA = EN_CMP or Z (NOR + inverter, static CMOS: no current once released) ---------------
 XMNA    STB    EN_CMP VSSA   VSSA   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ low-Vt: EN_CMP high reaches only about 0.5 V
 XMNB    STB    Z      VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMPA    nor1   Z      VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ weak pull-ups: the NOR trips low
-XMPB    STB    EN_CMP nor1   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
+XMPA    nor1   Z      VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ weak pull-ups: the NOR trips low
+XMPB    STB    EN_CMP nor1   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMIP    EN_EA  STB    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMIN    EN_EA  STB    VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 

@@ -34,7 +34,7 @@ XMT1 TAIL   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.3
 * --- start-up hooks (EN high: hold the tail on, push the first-stage output up) --------------------------
 XMI1    ENB    EN     VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMI2    ENB    EN     VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
-XMH     TAIL   ENB    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=20 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ tail hold while EN is high (weak: L=20)
+XMH     TAIL   ENB    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ tail hold while EN is high (weak: L=20)
 XMKK    O1     ENB    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=8 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ kick into O1 while EN is high: stronger than the tail
 
 * --- input pair: lvt, own n-well (body = TAIL), 900 um2 a side as two series devices ---------------------

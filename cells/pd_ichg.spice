@@ -1,12 +1,16 @@
 * pd_ichg: the trimmed charge source of pitch-dew (architecture, section 3; specification, section 4).
 * Ports: VDDA VSSA VBP VBPC D4 D3 D2 D1 D0 ICH DUMP
 *
-* One copy of the core's PMOS mirror unit (W=8 L=16 at VBP, cascode W=8 L=2 at VBPC, 125 nA) feeds a
-* 1:1 NMOS turnaround; that 125 nA drives a diode bank of 64 array units (PMOS W=2 L=16, each with its
-* own W=2 L=8 cascode), so every array unit carries 125/64 = 1.953 nA. The output is 37 base units plus
-* binary groups of 1, 2, 4, 8, 16 units on D0..D4: code 01101 gives 50 units = 97.7 nA at nominal core
-* current. Every ratio is a count of devices of one geometry (design review, B1): core unit 1:1 copy,
-* NMOS 8:8, array 64:N.
+* Two copies of the core's PMOS mirror unit (W=8 L=16 at VBP, each with its W=8 L=2 cascode at VBPC,
+* 2 x 125 nA) feed a 1:1 NMOS turnaround; that 250 nA drives a diode bank of 127 array units (PMOS W=2
+* L=16, each with its own W=2 L=8 cascode), so every array unit carries 250/127 = 1.969 nA. The output is
+* 37 base units plus binary groups of 1, 2, 4, 8, 16 units on D0..D4: code 01101 gives 50 units = 98.4 nA
+* at nominal core current. Every ratio is a count of devices of one geometry (design review, B1): core
+* unit 2:8 copy, NMOS 8:8, array 127:N.
+* Why 2:127 and not 1:64 (1.953 nA): the comparator's delay, less half of it in PRE, adds about 19 counts
+* at tt (0.7%); with 1:64 the whole circuit counted 2745 at tt (conv). 2:127 raises the current by 0.79%,
+* which puts the tt count inside the 2719 to 2729 that centres the trim (architecture, section 5), with
+* every ratio still a count.
 * A disabled group has its cascode gates pulled to VDDA: the cascode is off (V_SG = 0) and its unit
 * sits at V_SD = 0, so it neither conducts nor leaks into ICH; the trim bits are static.
 * DUMP is a diode-connected NMOS that takes the whole current near 0.4 V while S0 steers it away from
@@ -20,21 +24,21 @@
 * stay separate instances.
 .subckt pd_ichg VDDA VSSA VBP VBPC D4 D3 D2 D1 D0 ICH DUMP
 
-* --- core unit copy: the exact core mirror unit pair (125 nA) ---------------------------------------
-XMP0  np0  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMP0C NTT  VBPC np0  VDDA sky130_fd_pr__pfet_01v8 W=8 L=2  AD=2.32 AS=2.32 PD=16.58 PS=16.58
+* --- core unit copies: two of the exact core mirror unit pair (2 x 125 nA) --------------------------
+XMP0  np0  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=2 mult=2
+XMP0C NTT  VBPC np0  VDDA sky130_fd_pr__pfet_01v8 W=8 L=2  AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=2 mult=2
 
-* --- NMOS 1:1 turnaround, 8 + 8 equal devices W=8 L=8 (weak inversion, 15.6 nA a device) ----------
+* --- NMOS 1:1 turnaround, 8 + 8 equal devices W=8 L=8 (weak inversion, 31 nA a device) ------------
 * Cascoded by NC1 (diode) and NC2 so that both banks' drains sit at V(NT): without it the output side
 * at VBP2 (about 0.9 V) carried 3.8% more than the input side at 0.49 V (channel-length modulation).
 XMNC1 NTT  NTT  NT   VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XMNC2 VBP2 NTT  NO   VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XMNin NT NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8
 XMNout NO NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8
-* one more equal device: 15.6 nA for the array's cascode bias
+* one more equal device: 31 nA for the array's cascode bias
 XMNB  VBPC2 NT  VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 
-* --- array cascode bias VBPC2: three W=0.5 L=20 in series as one diode at 15.6 nA --------------------
+* --- array cascode bias VBPC2: three W=0.5 L=20 in series as one diode at 31 nA ----------------------
 * V_SG = 1.15 V at tt against 0.91 V for an array cascode (W=2 L=8) at 1.95 nA: the array units sit
 * at V_SD of about 0.24 V (0.21 V at ss, 0 C; weak inversion, saturated above about 0.1 V). W=0.5:
 * the W=0.42 L=20 bin has a negative Pclm at ss and stops ngspice.
@@ -42,10 +46,10 @@ XMBC1 VBPC2 VBPC2 nbc1 VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145
 XMBC2 nbc1  VBPC2 nbc2 VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMBC3 nbc2  VBPC2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 
-* --- diode bank: 64 array units with cascodes; unit gates VBP2 tied to the cascode drains -----
+* --- diode bank: 127 array units with cascodes; unit gates VBP2 tied to the cascode drains ----
 * (wide-swing connection: the bank's units see the same V_SD as the output units)
-XMUd nud VBP2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=64 mult=64
-XMCd VBP2 VBPC2 nud VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=64 mult=64
+XMUd nud VBP2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=127 mult=127
+XMCd VBP2 VBPC2 nud VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=127 mult=127
 
 * --- output: 37 base units, always on ----------------------------------------------------------
 XMUb nub VBP2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=16 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=37 mult=37

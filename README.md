@@ -47,7 +47,27 @@ lowers COUNT by k (the logic cannot see it; a carrier monitor is planned beyond 
 Every figure is schematic unless it says model; none is extracted yet (nothing is drawn). Each names the
 command that made it; `signoff sim` runs are from the project's root after `make cosim`.
 
-RESULTS_TABLE
+| row (limit) | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|
+| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | CONV_COUNT_TT | | | schematic, whole circuit; `signoff sim signoff/pitch_dew.toml conv --corner tt` |
+| count_corners: the same at every corner (1968.4 to 3617.6) | CONV_COUNT_TT | CONV_COUNT_SS | CONV_COUNT_FF | schematic, whole circuit; `signoff sim ... conv --corner C` |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | CONV_SHIFT_TT | CONV_SHIFT_SS | CONV_SHIFT_FF | schematic, whole circuit; same runs (signed shift in brackets) |
+| V_X − V_Y after PRE (design budget 50 µV) | CONV_VXY_TT | CONV_VXY_SS | CONV_VXY_FF | schematic, whole circuit; same runs |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | CONV_IDD_TT | CONV_IDD_SS | CONV_IDD_FF | schematic, whole circuit, average from the transient; same runs |
+| vref_tc: V_REF box TC, 0 to 70 °C (at most 75 ppm/°C) | 16.1 | 14.7 | 23.6 | schematic (extracted once drawn); `signoff sim ... bgr_tc --corner C` |
+| V_REF at the corner's temperature (0.900 V) | 0.90033 V | 0.90046 V | 0.90020 V | schematic; same runs |
+| loop_pm: bandgap loop phase margin (at least 55°) | 77.9° | 77.1° | 78.9° | schematic, double injection at VBP with every load; `signoff sim ... bgr_loop --corner C` |
+| loop gain at low frequency; unity-gain frequency | 61.6 dB; 13.1 kHz | 63.1 dB; 13.1 kHz | 58.5 dB; 12.6 kHz | schematic; same runs |
+| vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −3.19% to +3.70% (σ 1.15%): met; stretch missed | | | schematic; `signoff sim ... bgr_mc --corner tt --samples 30` |
+| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst, 30 samples (at most 100 µs) | 44.3 µs | 70.8 µs | 61.8 µs | schematic; `signoff sim ... bgr_start --corner tt,ss_cold,ff_hot --samples 30` |
+| final V_REF after the ramps against 0.900 V (project's row, within ±5%) | −1.84% to +2.66% | −1.91% to +2.75% | −1.73% to +2.53% | schematic; same runs |
+| amplifier pair and tail, smallest V_SD − V_SDsat (design budget 100 mV at ss_cold) | 431 mV | 116 mV | 207 mV | schematic; `signoff sim ... bgr_tc --corner C` |
+| comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat | 142 mV | 223 mV | 37 mV (thin, listed in signoff/pending) | schematic; same runs |
+| logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (59 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
+| trim, model_agree, trim_drift, flow rows | not built | | | signoff/pending |
+
+Simulation time of the whole circuit (a benchmark, not a test): CONV_TIME. The target of 5 minutes a
+conversion on one ngspice thread is not met (signoff/pending).
 
 ## Commands
 

@@ -75,3 +75,12 @@ runs named are scratch block runs during design unless a sign-off bench is named
     currents to the last digit and the same mismatch statistics: 300-sample bgr_mc gave sigma 1.17% grouped
     against 1.12% ungrouped); xtrtol = 7; reltol 1e-3 in conv alone (34 points a cycle). A tanh-shaped
     carrier without breakpoints was tried and gave no gain (57 points a cycle, more iterations).
+22. **Count 2745 at tt, over the 2739.8 of count_typ** (conv at tt, first whole run: interval 2744.5
+    counts). Cause: the comparator's delay (about 1.3 µs at 2.57 mV/µs), less the half of it that PRE's
+    crossing takes off, adds about 19 counts (0.7%) that the 1:64 step-down of pd_ichg did not allow for;
+    the plan's aim of 2719 to 2729 includes every fixed offset. Fix: two core-unit copies into a bank of 127
+    array units (2:127 for 1:64), +0.79% of current with every ratio still a count of one geometry
+    (98.45 nA at code 13 against 97.69 nA in the block run on the ideal bias of the design runs).
+23. **The first conv run lost V_X - V_Y**: `meas ... find v(x,y)` is not a vector ngspice knows. Fix: the
+    difference is a `let` vector first. The post script refused the run, as it should, for the missing
+    value.
