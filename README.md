@@ -49,11 +49,11 @@ command that made it; `signoff sim` runs are from the project's root after `make
 
 | row (limit) | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | CONV_COUNT_TT | | | schematic, whole circuit; `signoff sim signoff/pitch_dew.toml conv --corner tt` |
-| count_corners: the same at every corner (1968.4 to 3617.6) | CONV_COUNT_TT | CONV_COUNT_SS | CONV_COUNT_FF | schematic, whole circuit; `signoff sim ... conv --corner C` |
-| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | CONV_SHIFT_TT | CONV_SHIFT_SS | CONV_SHIFT_FF | schematic, whole circuit; same runs (signed shift in brackets) |
-| V_X − V_Y after PRE (design budget 50 µV) | CONV_VXY_TT | CONV_VXY_SS | CONV_VXY_FF | schematic, whole circuit; same runs |
-| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | CONV_IDD_TT | CONV_IDD_SS | CONV_IDD_FF | schematic, whole circuit, average from the transient; same runs |
+| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2724 (interval 2723.19 counts) | | | schematic, whole circuit; `signoff run signoff/pitch_dew.toml` (CI run of commit bad9172, conv at tt) |
+| count_corners: the same at every corner (1968.4 to 3617.6) | 2724 | 3013 | 2417 | schematic, whole circuit; the same CI run, conv at each corner |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.108 (−0.108) | 0.081 (−0.081) | 0.014 (+0.014) | schematic, whole circuit; same runs (signed shift in brackets) |
+| V_X − V_Y after PRE (design budget 50 µV) | 1.8 µV (3.6 at half) | 1.4 µV (3.3) | 2.4 µV (5.2) | schematic, whole circuit; same runs |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 8.36 µA | 7.49 µA | 9.45 µA | schematic, whole circuit, average from the transient; same runs |
 | vref_tc: V_REF box TC, 0 to 70 °C (at most 75 ppm/°C) | 16.1 | 14.7 | 23.6 | schematic (extracted once drawn); `signoff sim ... bgr_tc --corner C` |
 | V_REF at the corner's temperature (0.900 V) | 0.90033 V | 0.90046 V | 0.90020 V | schematic; same runs |
 | loop_pm: bandgap loop phase margin (at least 55°) | 77.9° | 77.1° | 78.9° | schematic, double injection at VBP with every load; `signoff sim ... bgr_loop --corner C` |
@@ -66,8 +66,12 @@ command that made it; `signoff sim` runs are from the project's root after `make
 | logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (59 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
 | trim, model_agree, trim_drift, flow rows | not built | | | signoff/pending |
 
-Simulation time of the whole circuit (a benchmark, not a test): CONV_TIME. The target of 5 minutes a
-conversion on one ngspice thread is not met (signoff/pending).
+Simulation time of the whole circuit (a benchmark, not a test): one conv run, two conversions in one
+transient of about 1.15 ms (the 151 µs wait for READY, the nominal conversion, then the one at half
+parasitics), took 24.7 minutes of wall time on one ngspice thread at tt, in the CI run of commit bad9172
+(8 cores shared with the other benches; file times of the run's deck and log): about 12 minutes a
+conversion, against the 5 minutes aimed at. The cost is the carrier's edges (about 34 time points a cycle
+at reltol 1e-3) times some 200 transistors; it stands in signoff/pending. The whole CI run took 25 minutes.
 
 ## Commands
 

@@ -84,3 +84,11 @@ runs named are scratch block runs during design unless a sign-off bench is named
 23. **The first conv run lost V_X - V_Y**: `meas ... find v(x,y)` is not a vector ngspice knows. Fix: the
     difference is a `let` vector first. The post script refused the run, as it should, for the missing
     value.
+24. **The second transient of conv ran without the logic** (conv at ss_cold and ff_hot, when the deck ran
+    the half-parasitics conversion as a second `tran`): 'This VVP simulation has already run and can not
+    be reused'; Icarus behind d_cosim runs once a session, ngspice went on with the outputs frozen, and the
+    post script refused the run for its missing values. Fix: both conversions in one transient; the sensor
+    fixture lifts one half of each parasitic while DONE holds X and Y at 0 V, and START is pulsed again.
+25. **The project's own start-up row was first written as a [[goal]]**, which reads only the figures of
+    the specification's rows, so the first CI run failed with 'this run measured no figure
+    bgr_start.vref_final_pct'. Fix: a [[spec]] row of the project's own, startup_final.
