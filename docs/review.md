@@ -9,7 +9,7 @@ signoff/pitch_dew.toml`, which runs every bench at its corners.
 
 | tag | finding | what the design does | answered by |
 |---|---|---|---|
-| O1 | input pairs cannot be biased at ss_cold | pfet_01v8_lvt pairs in their own wells; the comparator's inputs shifted down by matched lvt NMOS followers; the amplifier's pair sits at V_BE | bgr_tc, bgr_loop, bgr_mc, bgr_start print `sat_margin_mv`, the smallest V_SD − V_SDsat of the amplifier's pair and tail: 115.6 mV at ss_cold (sim bgr_tc --corner ss_cold). The comparator's pair and tail margins at CM 0.95 V, ss_cold (0.25 V and 0.55 V) come from a block run during design and are not printed by a sign-off bench yet (pending: cmp_sat_margin) |
+| O1 | input pairs cannot be biased at ss_cold | pfet_01v8_lvt pairs in their own wells; the comparator's inputs shifted down by matched lvt NMOS followers; the amplifier's pair sits at V_BE | bgr_tc, bgr_loop, bgr_mc, bgr_start print `sat_margin_mv`, the smallest V_SD − V_SDsat of the amplifier's pair and tail: 115.6 mV at ss_cold (sim bgr_tc --corner ss_cold); bgr_tc also prints `cmp_sat_margin_mv` for the comparator's pair and tail balanced at V_REF: 142 / 223 / 37 mV at tt / ss_cold / ff_hot, the last thin and listed in signoff/pending (cmp_headroom_ff_hot) |
 | O2 | trim centring was built into no block | code 01101 = 50 units of 1.953 nA = 97.6 nA at nominal core current | conv.count at tt (count_typ): 2724, inside the 2719 to 2729 aim after the change to 2:127 (failures note 22), CI run of commit bad9172; the trim row waits for the model (pending) |
 | O3 | extracted rows against one-block configurations | both layout keys will sit in pitch_dew.toml; each drawn block gets its own kind-analog configuration | not built: waits for the layout (pending: layout_pd_bgr_core, layout_pd_bgr_ea) |
 | O4 | PRE stopped on the clock costs up to 0.5 count | pre_stop is a flop clocked by cmp, armed by PRE, opening S0, S1, S2 through one gate each | logic bench case pre_stop_async (S0 falls 0 ns after cmp, no clock edge between); conv.shift_counts at every corner |
