@@ -8,7 +8,7 @@
 * and vxy_uv.
 * Simulator accuracy: reltol 1e-3 (the ngspice default) here, against 1e-4 in the other benches. The
 * carrier's edges set the time step; at 1e-4 a 60 us window took 117 s (67 time points a carrier cycle
-* against 34), over 20 minutes a conversion, in a run before the parallel devices were grouped. The count
+* against 34), over 20 minutes a conversion, in a run before the bandgap's parallel devices were grouped. The count
 * rests on linear nodes (X, Y charged by the current source), where Newton's method converges to far below
 * the tolerance, and the interval is measured at the comparator's output edge.
 .options reltol=1e-3
