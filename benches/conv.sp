@@ -3,7 +3,7 @@
 * second transient cannot restart the logic). pd_afe (all five analog blocks) on transistors; the logic runs in
 * Icarus through d_cosim; kit cells of sky130_fd_sc_hd at transistor level sit at the logic's edge (the
 * clock receiver, a buffer on each phase output, a buffer on cmp). The carrier comes from a source through
-* 1 kOhm with 2 ns edges. Raw values are printed as 'conv_raw: name = value'; scripts/conv_post.tcl
+* 1 kOhm with 2 ns edges. Raw values are printed as 'conv_raw: words = value'; scripts/conv_post.tcl
 * turns them into the figures count, interval_counts, shift_counts (magnitude) with shift_signed, idd_ua
 * and vxy_uv.
 * Simulator accuracy: reltol 1e-3 (the ngspice default) here, against 1e-4 in the other benches. The

@@ -6,7 +6,8 @@
 * with a W=8 L=2 low-voltage cascode on VBPC each. A branch's 8 units and their cascodes are one instance
 * each with m = 8 and mult = 8: ngspice multiplies the instance by m and the kit's mismatch term divides by
 * sqrt(W L mult), so the branch draws the mismatch of the average of its 8 units, as 8 separate units on
-* the branch's nodes do, at an eighth of the simulation cost; the branches draw independently. Branch A feeds Q1 (1 unit of pnp_05v5) in parallel with R2a; branch B feeds R1 in series
+* the branch's nodes do, at an eighth of the simulation cost; the branches draw independently.
+* Branch A feeds Q1 (1 unit of pnp_05v5) in parallel with R2a; branch B feeds R1 in series
 * with Q2 (8 units) in parallel with R2b; the error amplifier (pd_bgr_ea) holds V_A = V_B by driving VBP:
 *     I = V_BE1/R2 + V_T ln(8)/R1,     V_REF = I R_out = (R_out/R2) V_BE1 + (R_out/R1) V_T ln 8
 * Every resistor is a chain of one res_high_po_0p69 unit (L = 23.76 um, about 11.7 kOhm at tt 27 C): R1 = 10,
@@ -24,7 +25,8 @@
 * against an NMOS gated by V_A) covers the state with no current at all. Either one raises EN_EA, which in
 * pd_bgr_ea holds the tail on and pushes the amplifier's first-stage output up, so the amplifier itself
 * pulls VBP down; once released EN_EA is 0 and the start-up draws the comparator's one unit (125 nA) and
-* the leaker (5 to 11 nA at ff, four L=20 um devices in series whose gates sit at V_REF).
+* the leaker (four L=20 um devices in series whose gates sit at V_REF; 5 to 11 nA at ff measured with
+* W = 0.42 um, which the W = 0.5 um now drawn raises by about a fifth, not measured since).
 * Junction areas: AD = AS = 0.29 um x W, PD = PS = 2 (W + 0.29) um (single finger). Estimated wire loads
 * are marked as such at the end.
 .subckt pd_bgr_core VDDA VSSA VA VB VBP VBPC VREF EN_EA
@@ -379,7 +381,7 @@ XMSN1   st_d   st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0
 XMSN2   EN_CMP st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 
 * --- start-up: zero-current detector (Z high while no current flows anywhere) ----------------------------
-XMLK1   lk1    VREF   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ leaker: strong at V_REF = 0, 5 to 11 nA at V_REF = 0.9 V
+XMLK1   lk1    VREF   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ leaker: strong at V_REF = 0, some nA at V_REF = 0.9 V
 XMLK2   lk2    VREF   lk1    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMLK3   lk3    VREF   lk2    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMLK4   Z      VREF   lk3    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58

@@ -39,8 +39,10 @@ XMNout NO NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 
 XMNB  VBPC2 NT  VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 
 * --- array cascode bias VBPC2: three W=0.5 L=20 in series as one diode at 31 nA ----------------------
-* V_SG = 1.15 V at tt against 0.91 V for an array cascode (W=2 L=8) at 1.95 nA: the array units sit
-* at V_SD of about 0.24 V (0.21 V at ss, 0 C; weak inversion, saturated above about 0.1 V). W=0.5:
+* At 15.6 nA (the 1:64 first cut) V_SG was 1.15 V at tt against 0.91 V for an array cascode (W=2 L=8) at
+* 1.95 nA, so the array units sat at V_SD of about 0.24 V (0.21 V at ss, 0 C; weak inversion, saturated
+* above about 0.1 V); at 31 nA the stack's V_SG rises by some tens of mV, which adds to that margin (the
+* unit's V_SD was not measured again). W=0.5:
 * the W=0.42 L=20 bin has a negative Pclm at ss and stops ngspice.
 XMBC1 VBPC2 VBPC2 nbc1 VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMBC2 nbc1  VBPC2 nbc2 VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58

@@ -9,13 +9,17 @@ namespace eval ::pd {
     namespace export *
 }
 
+# The whole text of a file.
+proc ::pd::read_text {path} {
+    set fh [open $path r]
+    try { return [read $fh] } finally { close $fh }
+}
+
 # Reads 'PREFIX word [word ...] = value' lines from a log; returns a dict whose keys are the words joined
 # by dots (for example 'conv_raw: bit nom 3 = 1.8' gives bit.nom.3). Lines that carry the prefix but do
 # not parse are an error.
 proc ::pd::read_raw {path {prefix "conv_raw:"}} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
+    set text [read_text $path]
     set out [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -124,8 +128,7 @@ proc ::pd::print_figures {fig} {
 # Reads the figures of the conv bench from the output of `signoff sim ... conv` (make count).
 proc ::pd::sim_figures {path} {
     # signoff sim prints one line a run: 'BENCH CORNER: name=value, name=value, ...'
-    set fh [open $path r]; set text [read $fh]; close $fh
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         if {[regexp {^conv \S+: (.*)$} $line -> body]} {
             set d [dict create]
             foreach item [split $body ,] {

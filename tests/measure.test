@@ -92,12 +92,20 @@ test sim-1 {the conv line of signoff sim gives its figures} -setup {
     removeFile sim.log
 } -result {2725 -0.3}
 
-test sim-2 {an output without a conv line is an error} -setup {
+test sim-2 {a conv line whose items are no figures is an error} -setup {
     set f [makeFile "conv tt: ngspice had not finished\n" sim.log]
 } -body {
     ::pd::sim_figures $f
 } -cleanup {
     removeFile sim.log
 } -returnCodes error -match glob -result {unparsed item*}
+
+test sim-3 {an output without a conv line is an error} -setup {
+    set f [makeFile "bgr_tc tt: tc_ppm=16.1\n" sim.log]
+} -body {
+    ::pd::sim_figures $f
+} -cleanup {
+    removeFile sim.log
+} -returnCodes error -match glob -result {no conv line*}
 
 cleanupTests
