@@ -1,50 +1,21 @@
-* pd_bgr_core: the current-mode (Banba) sub-1 V bandgap core of pitch-dew (architecture, sections 3 and 5;
-* specification, sections 3 and 4; design review, L1 and B3).
-* Ports: VDDA VSSA VA VB VBP VBPC VREF EN_EA
-*
-* Three equal branches of 1.0 uA, each 8 PMOS mirror units (the lead's unit, W=8 L=16, 125 nA, one finger)
-* with a W=8 L=2 low-voltage cascode on VBPC each. A branch's 8 units and their cascodes are one instance
-* each with m = 8 and mult = 8: ngspice multiplies the instance by m and the kit's mismatch term divides by
-* sqrt(W L mult), so the branch draws the mismatch of the average of its 8 units, as 8 separate units on
-* the branch's nodes do, at an eighth of the simulation cost; the branches draw independently.
-* Branch A feeds Q1 (1 unit of pnp_05v5) in parallel with R2a; branch B feeds R1 in series
-* with Q2 (8 units) in parallel with R2b; the error amplifier (pd_bgr_ea) holds V_A = V_B by driving VBP:
-*     I = V_BE1/R2 + V_T ln(8)/R1,     V_REF = I R_out = (R_out/R2) V_BE1 + (R_out/R1) V_T ln 8
-* Every resistor is a chain of one res_high_po_0p69 unit (L = 23.76 um, about 11.7 kOhm at tt 27 C): R1 = 10,
-* R2a = R2b = 106, R_out = 77 units, so V_REF and its temperature coefficient rest on counts only, and the
-* +514 ppm/K of the poly cancels in V_REF. The counts put V_REF at 0.900 V with the slope zero near 35 C
-* (the box over 0 to 70 C is about 16 ppm/C at tt), and I = 0.900 V / R_out = 1.0 uA.
-* Q1 sits in the centre of a 3 x 3 common-centroid array, the 8 units of Q2 around it.
-* VBPC: one unit (no cascode: it must conduct before VBPC exists) feeds a 1:1 NMOS turnaround whose output
-* pulls 125 nA through a W=0.42 L=16 PMOS (gate VBPC) over a diode copy of the cascode: the mirror unit
-* then sits at V_SD = 0.25 / 0.28 / 0.32 V (ss_cold / tt / ff_hot), against a V_SDsat of about 0.09 V.
-* Start-up (design review L1): a comparator senses the PTAT drop across R1 (V_B - V_E2 = I_Q2 R1, 54 mV at
-* the operating point) and releases only once it exceeds n V_T ln 2 (about 25 mV, itself PTAT): the
-* E2-side input is one lvt device, the B-side two; so the release needs the Q2 leg to carry about half its
-* nominal current at any temperature, not a fixed V_A. A zero-current detector (a leaker gated by VREF
-* against an NMOS gated by V_A) covers the state with no current at all. Either one raises EN_EA, which in
-* pd_bgr_ea holds the tail on and pushes the amplifier's first-stage output up, so the amplifier itself
-* pulls VBP down; once released EN_EA is 0 and the start-up draws the comparator's one unit (125 nA) and
-* the leaker (four L=20 um devices in series whose gates sit at V_REF; 5 to 11 nA at ff measured with
-* W = 0.42 um, which the W = 0.5 um now drawn raises by about a fifth, not measured since).
-* Junction areas: AD = AS = 0.29 um x W, PD = PS = 2 (W + 0.29) um (single finger). Estimated wire loads
-* are marked as such at the end.
+* pd_bgr_core: bandgap core
 .subckt pd_bgr_core VDDA VSSA VA VB VBP VBPC VREF EN_EA
 
-* --- branch A: 8 mirror units + 8 cascodes into VA -------------------------------------------------------
-XMMA     sa     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ 8 mirror units of 125 nA; pair 3 sigma about 0.6% (1024 um2 a branch)
-XMKA     VA     VBPC   sa     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ each unit's own low-voltage cascode
+* branch A
+* Eight equal units in parallel are one instance with m = 8 and mult = 8: the kit divides the mismatch by
+* sqrt(W L mult), so the group draws as eight separate units do, at an eighth of the simulation cost.
+XMMA     sa     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=20 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ mirror unit 125 nA; L=20 for the branch match
+XMKA     VA     VBPC   sa     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ low-voltage cascode
 
-* --- branch B: 8 mirror units + 8 cascodes into VB -------------------------------------------------------
-XMMB     sb     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ 8 mirror units of 125 nA
-XMKB     VB     VBPC   sb     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ each unit's own low-voltage cascode
+* branch B
+XMMB     sb     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=20 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8
+XMKB     VB     VBPC   sb     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8
 
-* --- V_REF branch: 8 mirror units + 8 cascodes into R_out ------------------------------------------------
-XMMR     sr     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ 8 mirror units of 125 nA: V_REF = 1.0 uA x R_out
-XMKR     VREF     VBPC   sr     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ each unit's own low-voltage cascode
+* output branch
+XMMR     sr     VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=20 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8  $ V_REF = 1.0 uA x R_out
+XMKR     VREF   VBPC   sr     VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=8 mult=8
 
-* --- pnp_05v5 array, 3 x 3 common centroid: Q1 in the centre, Q2 = 8 units around it ----------------------
-* (collector and base are the substrate and the grounded n-well ring; emitter area ratio 1:8)
+* pnp array, Q1 in the centre of Q2's eight
 XQ1    VSSA VSSA VA sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_1  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_2  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -55,7 +26,8 @@ XQ2_6  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_7  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_8  VSSA VSSA E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* --- R1 = 10 units (117 kOhm): sets the PTAT current V_T ln 8 / R1 = 0.46 uA ----------------------------------
+* R1, 10 units
+* Every resistor is a count of one res_high_po unit, so V_REF rests on counts and the poly's TC cancels.
 XR1_001 VB r1_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR1_002 r1_1 r1_2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR1_003 r1_2 r1_3 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
@@ -67,7 +39,7 @@ XR1_008 r1_7 r1_8 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR1_009 r1_8 r1_9 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR1_010 r1_9 E2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 
-* --- R2a = 106 units (1.24 MOhm): sets the CTAT current V_BE / R2 = 0.54 uA --------------------------------
+* R2a, 106 units
 XR2A_001 VA r2a_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR2A_002 r2a_1 r2a_2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR2A_003 r2a_2 r2a_3 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
@@ -175,7 +147,7 @@ XR2A_104 r2a_103 r2a_104 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR2A_105 r2a_104 r2a_105 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR2A_106 r2a_105 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 
-* --- R2b = 106 units (1.24 MOhm) ---------------------------------------------------------------------------
+* R2b, 106 units
 XR2B_001 VB r2b_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR2B_002 r2b_1 r2b_2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR2B_003 r2b_2 r2b_3 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
@@ -283,7 +255,7 @@ XR2B_104 r2b_103 r2b_104 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR2B_105 r2b_104 r2b_105 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XR2B_106 r2b_105 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 
-* --- R_out = 77 units (0.90 MOhm) ---------------------------------------------------------------------------
+* R_out, 77 units
 XROUT_001 VREF ro_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XROUT_002 ro_1 ro_2 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XROUT_003 ro_2 ro_3 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
@@ -362,45 +334,40 @@ XROUT_075 ro_74 ro_75 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XROUT_076 ro_75 ro_76 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 XROUT_077 ro_76 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 
-* --- V_REF decoupling: 10 pF of MIM (at most 20 pF; R_out C = 9 us keeps start-up inside 100 us) ---------
-XCREF   VREF   VSSA   sky130_fd_pr__cap_mim_m3_1 W=70.7 L=70.7
+* V_REF decoupling
+XCREF   VREF   VSSA   sky130_fd_pr__cap_mim_m3_1 W=70.7 L=70.7  $ 10 pF; R_out C = 9 us keeps start-up short
 
-* --- VBPC generator --------------------------------------------------------------------------------------
-XMPC    nbc    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit, 125 nA, no cascode (VBPC does not exist yet)
+* cascode bias VBPC
+XMPC    nbc    VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=20 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ no cascode: it must conduct before VBPC exists
 XMN1    nbc    nbc    VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ 1:1 turnaround
 XMN2    VBPC   nbc    VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMB     bbx    VBPC   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=16 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ weak device in triode: its V_SD (0.27 V) is the unit V_SD
+XMB     bbx    VBPC   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=16 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42  $ in triode: its V_SD sets the units' V_SD
 XMD     VBPC   VBPC   bbx    VDDA   sky130_fd_pr__pfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ diode copy of the cascode
 
-* --- start-up: PTAT comparator across R1 (release when V_B - V_E2 > n V_T ln 2) ----------------------------
-XMST    st_t   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=16 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ mirror unit as tail, 125 nA (no cascode: headroom)
-XMSA1   EN_CMP VB     st_t   st_t   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  $ B side: two devices; weak inversion, own n-well
+* start-up: PTAT comparator across R1
+* It releases once V_B - V_E2 exceeds V_T ln 2 (two devices against one), so the Q2 leg must carry about
+* half its current at any temperature before the amplifier is let go.
+XMST    st_t   VBP    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=8 L=20 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ tail, no cascode for headroom
+XMSA1   EN_CMP VB     st_t   st_t   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  $ weak inversion, own n-well
 XMSA2   EN_CMP VB     st_t   st_t   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-XMSB    st_d   E2     st_t   st_t   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58  $ E2 side: one device; 32 um2: sigma about 1.9 mV
-XMSN1   st_d   st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ mirror; EN_CMP low (released) once I(XMSB) > I(XMSA)
-XMSN2   EN_CMP st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMSB    st_d   E2     st_t   st_t   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 AD=4.64 AS=4.64 PD=32.58 PS=32.58
+XMSN1   st_d   st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XMSN2   EN_CMP st_d   VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=8 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ EN_CMP low once released
 
-* --- start-up: zero-current detector (Z high while no current flows anywhere) ----------------------------
-XMLK1   lk1    VREF   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ leaker: strong at V_REF = 0, some nA at V_REF = 0.9 V
+* start-up: zero-current detector
+XMLK1   lk1    VREF   VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ leaker: strong at V_REF = 0, a few nA at 0.9 V
 XMLK2   lk2    VREF   lk1    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMLK3   lk3    VREF   lk2    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMLK4   Z      VREF   lk3    VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
-XMZ     Z      VA     VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58  $ pulls Z low as soon as V_A rises
-XCZ     VDDA   Z      sky130_fd_pr__cap_mim_m3_1 W=8.0 L=8.0  $ lifts Z with a fast supply ramp
+XMZ     Z      VA     VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=1 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+XCZ     VDDA   Z      sky130_fd_pr__cap_mim_m3_1 W=8.0 L=8.0  $ lifts Z on a fast supply ramp
 
-* --- start-up: EN_EA = EN_CMP or Z (NOR + inverter, static CMOS: no current once released) ---------------
-XMNA    STB    EN_CMP VSSA   VSSA   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ low-Vt: EN_CMP high reaches only about 0.5 V
+* start-up: EN_EA = EN_CMP or Z
+XMNA    STB    EN_CMP VSSA   VSSA   sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ low Vt: EN_CMP high is only about 0.5 V
 XMNB    STB    Z      VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=1 L=0.5 AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XMPA    nor1   Z      VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ weak pull-ups: the NOR trips low
+XMPA    nor1   Z      VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ weak pull-up
 XMPB    STB    EN_CMP nor1   VDDA   sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58
 XMIP    EN_EA  STB    VDDA   VDDA   sky130_fd_pr__pfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 XMIN    EN_EA  STB    VSSA   VSSA   sky130_fd_pr__nfet_01v8 W=0.42 L=1 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42
 
-* --- estimated wire loads (not drawn yet; metal 1-2 over field, about 0.1 fF/um) --------------------------
-Cw_vbp  VBP  VSSA 40f   $ estimated: VBP runs over all 26 unit gates of the core (about 400 um)
-Cw_vbpc VBPC VSSA 25f   $ estimated: 24 cascode gates
-Cw_va   VA   VSSA 10f   $ estimated
-Cw_vb   VB   VSSA 10f   $ estimated
-Cw_e2   E2   VSSA 10f   $ estimated: Q2 emitter straps
-Cw_vref VREF VSSA 10f   $ estimated
 .ends pd_bgr_core
