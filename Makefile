@@ -1,6 +1,6 @@
 # pitch-dew: build, benches and sign-off.
-#   make count   builds the logic's simulation view and runs the whole circuit at tt (one conversion at
-#                nominal parasitics, one at half), printing the count and the interval
+#   make count   builds the logic's simulation view and runs the whole circuit at tt (conversions at
+#                nominal parasitics, C_p1 halved and both halved), printing the count and the interval
 #   make test    builds everything from source, runs the Tcl test suite and `signoff run` on each
 #                configuration in signoff/, and prints the pending list
 SHELL       := /bin/bash
@@ -8,14 +8,40 @@ TCLSH       ?= tclsh
 SIGNOFF     ?= signoff
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all count test unit signoff pending clean
-all: cosim
+.PHONY: all count test unit signoff pending clean layout sweep-split vref-shares crossings
+all: cosim layout
 
 include rtl/logic.mk
 
-count: cosim
+# Layout: each Magic Tcl script in layout/ writes its cell's GDS into build/layout/.
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC      ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null > $*.log 2>&1 \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; tail -20 build/layout/$*.log; exit 1; }
+
+count: all
 	$(SIGNOFF) sim signoff/pitch_dew.toml conv --corner tt | tee build/count.log
 	@$(TCLSH) scripts/show_count.tcl build/count.log
+
+# Each block's short bench at the crossings of the ranges (outside CI); the datasheet keeps the figures.
+CROSSINGS := ss_lowv_cold,ff_lowv_hot,ss_passlow_highv_hot,ff_passhigh_lowv_cold
+crossings: all
+	for b in bgr_tc ichg cmp sw; do $(SIGNOFF) sim benches/crossings.toml $$b --corner $(CROSSINGS); done \
+	  | tee build/crossings.log
+
+# Each device group's share of the V_REF spread, on the schematic at tt (outside CI).
+vref-shares: all
+	$(SIGNOFF) sim signoff/pitch_dew.toml bgr_shares --corner tt --schematic | tee build/vref_shares.log
+
+# Uneven splits of the parasitics at every corner, outside CI; the table is kept, failures too.
+sweep-split: all
+	-$(SIGNOFF) sim signoff/pitch_dew.toml split_sweep --corner tt,ss_cold,ff_hot | tee build/sweep_split.log
+	$(TCLSH) scripts/sweep_table.tcl build/sweep_split.log > doc/split_sweep.md
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -27,11 +53,23 @@ pending:
 	@echo "---- signoff/pending: rows not met and parts not built yet ----"
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'
 
-# Every step runs, and the pending list is printed, even after a failure; the exit code tells.
+# Every step runs, and the pending list is printed, even after a failure; the exit code tells. The
+# configurations run side by side, each into a log of its own, printed whole once all have ended, with
+# the wall time of each.
 test: all
 	@rc=0; \
 	$(TCLSH) tests/all.tcl || rc=1; \
-	for c in $(CONFIGS); do $(SIGNOFF) run $$c || rc=1; done; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  ( t0=$$(date +%s); $(SIGNOFF) run $$c > build/$$n.signoff.log 2>&1; echo $$? > build/$$n.signoff.rc; \
+	    echo "make test: signoff run $$c took $$(( $$(date +%s) - t0 )) s" >> build/$$n.signoff.log ) & \
+	done; \
+	wait; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); \
+	  cat build/$$n.signoff.log; \
+	  [ "$$(cat build/$$n.signoff.rc 2>/dev/null)" = 0 ] || rc=1; \
+	done; \
 	$(MAKE) -s pending; \
 	exit $$rc
 

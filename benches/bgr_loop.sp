@@ -1,15 +1,15 @@
-bgr_loop: bandgap loop gain and phase margin by double injection at VBP, the loop left closed
-* (architecture, section 6; second review, case 2; Middlebrook's general feedback theorem)
-* The netlist is pd_bgr's (cells/pd_bgr.spice: core + amplifier, INP = V_B, INM = V_A) with one
-* difference: the amplifier's output pin and the VBP net (26 unit gates in the core, the amplifier's own
-* tail and cascode-bias units, pd_ichg's and pd_cmp's unit gates, wire load) are joined through the probe
-* Vz, a 0 V source, with the current probe Iz on the VBP side. Nothing is broken at DC: the operating point
-* is the closed loop's, and the 30 pF of gates stays on VBP.
-* Run 1: Vz = 1 (AC), Iz = 0: T_v = -v(out)/v(vbp). Run 2: Vz = 0, Iz = 1: T_i = -i_z/(i_z + 1), with i_z
-* the current through Vz from the amplifier into VBP. Loop gain T = (T_v T_i - 1) / (T_v + T_i + 2).
-* Figures: gain_db (|T| at 0.1 Hz), ugf_hz (first fall of |T| through 0 dB), pm_deg = 180 + phase(T) there.
-* Guards: a wrong operating state (V_REF outside 0.8 to 1.0 V), a loop whose low-frequency phase is not
-* near 0 (wrong sign), or no crossover, prints pm_deg = 0. sat_margin_mv as in bgr_tc.
+bgr_loop: bandgap loop gain by double injection at VBP
+* The loop stays closed: the amplifier's output and the VBP net (the core's gates, the amplifier's own
+* units, pd_ichg and pd_cmp) are joined through Vz, with the current probe Iz on the VBP side.
+* Run 1 injects voltage (T_v = -v(outa)/v(vbp)), run 2 current (T_i = -i_z/(i_z + 1));
+* T = (T_v T_i - 1) / (T_v + T_i + 2) (Middlebrook's general feedback theorem).
+* Figures: gain_db at 0.1 Hz, ugf_hz, pm_deg = 180 + phase(T) at the crossover, ea_vsd_mv as in bgr_tc.
+* A wrong operating state (V_REF outside 0.8 to 1.0 V), a low-frequency phase far from 0 or no crossover
+* prints pm_deg = 0.
+.include cells/pd_bgr_core.spice
+.include cells/pd_bgr_ea.spice
+.include cells/pd_ichg.spice
+.include cells/pd_cmp.spice
 .include cells/pd_bgr.spice
 
 Vdda vdda 0 {vdd}
@@ -33,13 +33,13 @@ Cw_vref vref 0 30f
 set num_threads=1
 op
 let vref_op = v(vref)
-let m1 = abs(@m.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m2 = abs(@m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let t1 = abs(@m.xea.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xea.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
+let m1 = v(xea.m1x) - v(xea.d1)
+let m2 = v(xea.m2x) - v(xea.o1)
+let t1 = v(vdda) - v(xea.tail)
 compose mlist values $&m1 $&m2 $&t1
-let sat_margin_mv = 1000 * vecmin(mlist)
+let ea_vsd_mv = 1000 * vecmin(mlist)
 set s_vref = "$&vref_op"
-set s_sat = "$&sat_margin_mv"
+set s_vsd = "$&ea_vsd_mv"
 * run 1: voltage injection
 ac dec 20 0.1 100meg
 set p1 = $curplot
@@ -63,7 +63,7 @@ meas ac ugf_hz when tdb=0 fall=1
 meas ac phx find tph when tdb=0 fall=1
 let pm_deg = 180 + phx
 let vref_op = $s_vref
-let sat_margin_mv = $s_sat
+let ea_vsd_mv = $s_vsd
 if ugf_hz < 0
   echo "bgr_loop_raw: no 0 dB crossover found: pm_deg set failing"
   let pm_deg = 0
@@ -84,6 +84,6 @@ echo "bgr_loop_raw: V_REF at the operating point $&vref_op V, phase at 0.1 Hz $&
 echo "gain_db = $&gain_db"
 echo "ugf_hz = $&ugf_hz"
 echo "pm_deg = $&pm_deg"
-echo "sat_margin_mv = $&sat_margin_mv"
+echo "ea_vsd_mv = $&ea_vsd_mv"
 .endc
 .end

@@ -1,15 +1,14 @@
-bgr_tc: V_REF over 0 to 70 C, box method (architecture, section 6; specification, section 5)
-* pd_bgr (core + error amplifier) loaded as the whole circuit loads it: the real pd_ichg on VBP and VBPC
-* (trim pins at the default code 01101 tied to VDDA/VSSA, ICH held by its own DUMP) and the real pd_cmp
-* (INM and INP both on VREF: balanced, as at its crossings), with the estimated wire loads of pd_afe.
-* Figures: vref_v (V_REF at the corner's temperature), tc_ppm = (max - min) / (mean x 70 C) x 1e6 over
-* eight operating points at 0, 10, ... 70 C, and sat_margin_mv, the smallest V_SD - V_SDsat of the
-* amplifier's input pair and tail at the corner's temperature (design review, O1), and cmp_sat_margin_mv,
-* the same for the comparator's input pair and tail, balanced at V_REF. The pair is drawn as two
-* series devices a side (one L = 40 um device); the lower one works in triode by design, so the pair's
-* margin is the upper device's.
-* Guard: an operating point that lands in a wrong state (V_REF below 0.8 V at any temperature) prints
-* tc_ppm = 1e4, never a passing figure.
+bgr_tc: V_REF over temperature
+* pd_bgr loaded as in the whole circuit: pd_ichg at code 01101 with ICH on its own DUMP, pd_cmp balanced
+* with both inputs on VREF, and the wire loads between the blocks.
+* Figures: vref_v at the corner's temperature; tc_ppm, the box method over 0 to 70 C in 10 C steps;
+* ea_vsd_mv, the smallest V_SD of the amplifier's tail and upper pair devices; cmp_sat_margin_mv, the
+* smallest V_SD - V_SDsat of the comparator's pair and tail.
+* A V_REF below 0.8 V at any temperature is a wrong operating state and prints tc_ppm = 1e4.
+.include cells/pd_bgr_core.spice
+.include cells/pd_bgr_ea.spice
+.include cells/pd_ichg.spice
+.include cells/pd_cmp.spice
 .include cells/pd_bgr.spice
 
 Vdda vdda 0 {vdd}
@@ -29,16 +28,16 @@ set num_threads=1
 op
 let vref_v = v(vref)
 echo "vref_v = $&vref_v"
-* saturation margins, V_SD - V_SDsat of the pair's upper devices and the tail (four units, one instance with m = 4) (mV)
-let m1 = abs(@m.xbgr.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbgr.xea.xm1b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let m2 = abs(@m.xbgr.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbgr.xea.xm2b.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let t1 = abs(@m.xbgr.xea.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbgr.xea.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
+* amplifier headroom
+let m1 = v(xbgr.xea.m1x) - v(xbgr.xea.d1)
+let m2 = v(xbgr.xea.m2x) - v(xbgr.xea.o1)
+let t1 = v(vdda) - v(xbgr.xea.tail)
 compose mlist values $&m1 $&m2 $&t1
-let sat_margin_mv = 1000 * vecmin(mlist)
-echo "sat_margin_mv = $&sat_margin_mv"
+let ea_vsd_mv = 1000 * vecmin(mlist)
+echo "ea_vsd_mv = $&ea_vsd_mv"
 * the same for the comparator's lvt pair and its tail, balanced at V_REF
-let c1 = abs(@m.xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let c2 = abs(@m.xcmp.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcmp.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let c1 = abs(@m.xcmp.xm1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xm1a.msky130_fd_pr__pfet_01v8[vdsat])
+let c2 = abs(@m.xcmp.xm2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xm2a.msky130_fd_pr__pfet_01v8[vdsat])
 let ct = abs(@m.xcmp.xmt1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmp.xmt1.msky130_fd_pr__pfet_01v8[vdsat])
 compose clist values $&c1 $&c2 $&ct
 let cmp_sat_margin_mv = 1000 * vecmin(clist)

@@ -1,11 +1,4 @@
-# Make rules of the logic (rtl/pd_logic.sv), included by the project's top Makefile and run from the
-# project's root. Build products go under build/logic/.
-#
-#   make logic-bench   compile and run the self-checking Icarus bench; prints one 'failures = N' and one
-#                      'unknown_outputs = N' line; fails only when the compile or the simulation fails
-#   make cosim         the compiled logic that ngspice's d_cosim loads (benches/lib/pd_logic_cosim.spice)
-#   make cosim-demo    run tests/cases/cosim_demo.sp in ngspice 45 and print its figures and CPU time
-
+# Logic build and bench
 LOGIC_BUILD   := build/logic
 LOGIC_RTL     := rtl/pd_logic.sv
 LOGIC_TB      := tb/pd_fe.sv tb/pd_logic_tb.sv

@@ -1,46 +1,4 @@
-// pd_logic: sequencer and counter of the pitch-dew capacitance-to-count readout
-// (specification, section 4; architecture, sections 2 and 4; design review O4, L2, L3 and L4).
-//
-// One conversion, in carrier cycles of 73.75 ns (S0 low means the charge current goes to DUMP):
-//
-//   phase  cycles   S0 S1 S2 S3 S4  ends when
-//   RESET  >= 64     0  1  1  1  1  CMP has been seen low and 64 cycles have passed
-//   GAP1   1         0  0  0  0  0
-//   PRE    <= 8191   1  1  1  0  0  CMP rises: S0, S1 and S2 open at once, asynchronously
-//   GAP2   1         0  0  0  0  0  S2 is open before S4 closes
-//   ELIM   16        0  0  0  0  1
-//   MEAS   <= 8191   1  1  0  0  1  CMP rises after it has been seen low in MEAS
-//   DONE   -         0  1  1  1  1  result held until the next start
-//
-// Before the first conversion (WARM, then IDLE) the switches stand as in DONE, with DONE low.
-//
-// Clocks and inputs
-// - CLK is the recovered carrier after a kit clock buffer. The logic cannot see a missing carrier: a pause
-//   of k cycles in MEAS lowers COUNT by k (design review L2).
-// - RST_N resets every flop at once, asynchronously; its release is synchronised by two flops. Every output
-//   is known (0 or 1) from the moment RST_N falls.
-// - CMP is asynchronous. The clocked view goes through a two-flop synchroniser. In PRE, CMP's rise also
-//   clocks the flop pre_stop, which PRE arms (it is held clear otherwise) and which opens S0, S1 and S2
-//   through one AND gate each, before the next clock edge (design review O4); the sequencer records the stop
-//   on the clock through a second two-flop synchroniser.
-// - START: a synchronised rise of START while READY and idle (or in DONE) starts one conversion. A rise
-//   before READY or during a conversion is ignored, and a START held high starts nothing more: it must
-//   return low before its next rise counts. Minimum pulse width, high and low: two carrier cycles (the
-//   two-flop synchroniser must sample each level).
-//
-// Outputs
-// - READY rises 2048 cycles after the synchronised release of RST_N (the reference's start-up time).
-// - COUNT = ceil(t_meas * f_CLK), where t_meas runs from the clock edge that closes S0 in MEAS to CMP's rise;
-//   the synchroniser's fixed latency of two cycles is not in COUNT (the counter skips MEAS's first cycle
-//   and stops on the edge before the one that sees the synchronised rise). S0 itself stays closed for
-//   COUNT + 2 cycles. COUNT saturates at 4095; a MEAS of over 4095 cycles that ends before the time-out
-//   gives 4095 with ERR low.
-// - A 13-bit phase timer, apart from COUNT, times every phase. A RESET that never sees CMP low, a PRE or a
-//   MEAS that lasts 8191 cycles ends in DONE with COUNT = 4095 and ERR high, never in the next phase.
-// - DONE rises when a conversion ends and stays high, with COUNT and ERR valid, until the next start.
-//
-// Synthesis: sky130_fd_sc_hd. pre_stop is a flop clocked by CMP with an asynchronous clear: CMP is a clock
-// of its own for timing, and the paths from it to S0, S1 and S2 are combinational.
+// pd_logic: sequencer and counter
 
 `timescale 1ns / 1ps
 
@@ -69,12 +27,14 @@ module pd_logic (
     PH_GAP2  = 4'd5,
     PH_ELIM  = 4'd6,
     PH_MEAS  = 4'd7,
-    PH_DONE  = 4'd8
+    PH_DONE  = 4'd8,
+    PH_EQ    = 4'd9   // after PRE: charge current in DUMP, X and Y joined
   } phase_t;
 
   localparam logic [12:0] T_WARM    = 13'd2047;  // last cycle of the 2048 before READY
   localparam logic [12:0] T_RESET   = 13'd63;    // last of RESET's 64 cycles
   localparam logic [12:0] T_ELIM    = 13'd15;    // last of ELIM's 16 cycles
+  localparam logic [12:0] T_EQ      = 13'd127;   // last of EQ's 128 cycles, about 8 time constants
   localparam logic [12:0] T_TIMEOUT = 13'd8190;  // last of 8191 cycles in RESET, PRE or MEAS
   localparam logic [11:0] COUNT_MAX = 12'd4095;
 
@@ -83,13 +43,14 @@ module pd_logic (
     case (ph)
       PH_GAP1, PH_GAP2: pattern = 5'b00000;
       PH_PRE:           pattern = 5'b00111;
+      PH_EQ:            pattern = 5'b00110;
       PH_ELIM:          pattern = 5'b10000;
       PH_MEAS:          pattern = 5'b10011;
       default:          pattern = 5'b11110;  // RESET, DONE and the idle phases
     endcase
   endfunction
 
-  // ---- reset: asynchronous assertion, release synchronised by two flops ----
+  // reset release, two flops
   logic [1:0] rst_sync;
   logic       rst_n_s;
 
@@ -99,15 +60,18 @@ module pd_logic (
 
   assign rst_n_s = rst_sync[1];
 
-  // ---- PRE's asynchronous stop: a flop clocked by CMP, held clear unless PRE arms it ----
-  logic arm;       // high in PRE and GAP2
-  logic pre_stop;  // CMP has risen in PRE
+  // PRE's stop, clocked by CMP
+  // CMP's rise opens S0 at once, before any clock edge; S1 and S2 stay closed through EQ, so that X and Y
+  // settle to one voltage with no current in the switches. arm stays high through EQ and GAP2, so
+  // pre_stop clears only in ELIM, where S0 is low anyway.
+  logic arm;
+  logic pre_stop;
 
   always_ff @(posedge CMP or negedge arm)
     if (!arm) pre_stop <= 1'b0;
     else      pre_stop <= 1'b1;
 
-  // ---- synchronisers: two flops each ----
+  // synchronisers, two flops each
   logic [1:0] cmp_sync, start_sync, stop_sync;
   logic       start_prev;
   logic       cmp_s, stop_s, start_rise;
@@ -129,7 +93,7 @@ module pd_logic (
   assign stop_s     = stop_sync[1];
   assign start_rise = start_sync[1] & ~start_prev;
 
-  // ---- sequencer ----
+  // sequencer
   phase_t      phase, phase_nxt;
   logic [12:0] timer;     // cycles spent in the phase, less one
   logic        low_seen;  // CMP seen low (synchronised) in this phase; used in RESET and MEAS
@@ -139,7 +103,7 @@ module pd_logic (
   logic        timeout, meas_end;
 
   assign timeout  = (timer == T_TIMEOUT);
-  assign meas_end = low_seen && cmp_s;   // MEAS ends on a rise of CMP after a low (design review L4)
+  assign meas_end = low_seen && cmp_s;   // a rise of CMP after a low
 
   always_comb begin
     phase_nxt = phase;
@@ -150,9 +114,10 @@ module pd_logic (
       PH_RESET:        if (low_seen && timer >= T_RESET) phase_nxt = PH_GAP1;
                        else if (timeout)                 phase_nxt = PH_DONE;
       PH_GAP1:         phase_nxt = PH_PRE;
-      // The stop recorded from pre_stop; or CMP's level, should CMP already stand high when PRE arms.
-      PH_PRE:          if (stop_s || cmp_s) phase_nxt = PH_GAP2;
+      // CMP's level also ends PRE, should CMP already stand high when PRE arms.
+      PH_PRE:          if (stop_s || cmp_s) phase_nxt = PH_EQ;
                        else if (timeout)    phase_nxt = PH_DONE;
+      PH_EQ:           if (timer == T_EQ) phase_nxt = PH_GAP2;
       PH_GAP2:         phase_nxt = PH_ELIM;
       PH_ELIM:         if (timer == T_ELIM) phase_nxt = PH_MEAS;
       PH_MEAS:         if (meas_end)     phase_nxt = PH_DONE;
@@ -175,7 +140,7 @@ module pd_logic (
     end else begin
       phase <= phase_nxt;
       sw_q  <= pattern(phase_nxt);
-      arm   <= (phase_nxt == PH_PRE) || (phase_nxt == PH_GAP2);
+      arm   <= (phase_nxt == PH_PRE) || (phase_nxt == PH_EQ) || (phase_nxt == PH_GAP2);
 
       if (phase_nxt != phase) begin
         timer    <= '0;
@@ -202,10 +167,10 @@ module pd_logic (
       end
     end
 
-  // ---- outputs: flops, and PRE's asynchronous stop on S0, S1 and S2 ----
+  // outputs
   assign S0    = sw_q[0] & ~pre_stop;
-  assign S1    = sw_q[1] & ~pre_stop;
-  assign S2    = sw_q[2] & ~pre_stop;
+  assign S1    = sw_q[1];
+  assign S2    = sw_q[2];
   assign S3    = sw_q[3];
   assign S4    = sw_q[4];
   assign DONE  = done_q;

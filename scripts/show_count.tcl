@@ -1,4 +1,4 @@
-# Prints the count and the interval from the output of `signoff sim ... conv` (make count).
+# Count of make count
 # Usage: tclsh scripts/show_count.tcl LOG
 source [file join [file dirname [info script]] measure.tcl]
 if {[catch {

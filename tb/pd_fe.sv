@@ -1,18 +1,4 @@
-// pd_fe: behavioural front end of the pitch-dew readout for the logic's bench (not synthesisable).
-//
-// The sensor C_RH sits between X and Y, with C_p1 from X and C_p2 from Y to ground. The charge current I
-// goes to node A while S0 is high (to DUMP otherwise); S1 joins A and X, S2 joins A and Y, S3 grounds X,
-// S4 grounds Y. The model keeps the node voltages V_X and V_Y and, between switch events, moves them by the
-// charge that I brings:
-//   Q_X = C_p1 V_X + C_RH (V_X - V_Y),   Q_Y = C_p2 V_Y + C_RH (V_Y - V_X)
-// At a switch event the charges of the floating nodes are kept and the voltages solved again, so that
-//   PRE  (X and Y joined):  dV/dt = I / (C_p1 + C_p2)
-//   ELIM (Y grounded):      V_X   = C_p1 V_pre / (C_p1 + C_RH)
-//   MEAS (Y grounded):      dV_X/dt = I / (C_p1 + C_RH)
-// The comparator is CMP = (V_X > V_REF), delayed by t_rise on a rise and t_fall on a fall (transport
-// delays); a crossing inside a time step is placed by linear interpolation, which is exact on these ramps.
-// The bench sets the parameters below by hierarchical assignment, and cmp_mode forces CMP for fault cases.
-
+// pd_fe: behavioural front end for the logic bench
 `timescale 1ns / 1ps
 
 module pd_fe (
@@ -45,7 +31,10 @@ module pd_fe (
   logic   cmp_model = 1'b0;  // after the comparator's delay
   logic   latched = 1'b0;    // modes 3 and 4: the end of PRE has been seen
 
-  // Voltages from the charges of the nodes, for switch state sw = {S4, S3, S2, S1, S0}.
+  // Voltages from the charges of the nodes, for switch state sw = {S4, S3, S2, S1, S0}:
+  //   Q_X = C_p1 V_X + C_RH (V_X - V_Y),   Q_Y = C_p2 V_Y + C_RH (V_Y - V_X)
+  // Between switch events the charge current moves Q_X or Q_Y; at an event the charges of floating nodes
+  // are kept. A crossing inside a time step is placed by linear interpolation, exact on these ramps.
   task automatic node_volts(input logic [4:0] sw, input real q_x, input real q_y, output real vx, output real vy);
     real a, b, det;
     logic gx, gy, joined;

@@ -1,13 +1,4 @@
-// pd_logic_tb: self-checking Icarus bench of pd_logic around the behavioural front end pd_fe.
-//
-// Each case prints PASS or FAIL with what it saw; the bench ends with the lines
-//   failures = N          (failed checks)
-//   unknown_outputs = N   (output bits seen X or Z at any check after the first fall of RST_N)
-// A count is checked against x = t_meas * f, with t_meas = C_RH V_REF / I + t_rise (1 - C_p1/(C_p1 + C_p2))
-// (the front end's comparator delay t_rise moves both crossings; the PRE part scales by C_p1/(C_p1 + C_p2)).
-// The logic gives COUNT = ceil(t_meas * f): its synchroniser's fixed latency of two cycles is taken out,
-// so COUNT - x lies in [0, 1); the bench allows [-0.05, 1.05] for the 1 ps time grid.
-
+// pd_logic_tb: self-checking logic bench
 `timescale 1ns / 1ps
 
 module pd_logic_tb;
@@ -19,7 +10,7 @@ module pd_logic_tb;
   localparam int WAIT_MAX = 40000;      // cycles a conversion may take before the bench gives up
   // pd_logic's phase codes, for the cases that act in a given phase
   localparam logic [3:0] PH_WARM = 4'd0, PH_IDLE = 4'd1, PH_RESET = 4'd2, PH_GAP1 = 4'd3, PH_PRE = 4'd4,
-                         PH_GAP2 = 4'd5, PH_ELIM = 4'd6, PH_MEAS = 4'd7, PH_DONE = 4'd8;
+                         PH_GAP2 = 4'd5, PH_ELIM = 4'd6, PH_MEAS = 4'd7, PH_DONE = 4'd8, PH_EQ = 4'd9;
 
   logic CLK = 1'b0, RST_N = 1'b1, START = 1'b0;
   wire CMP, S0, S1, S2, S3, S4, DONE, ERR, READY;
@@ -51,15 +42,15 @@ module pd_logic_tb;
   wire [19:0] outs = {S4, S3, S2, S1, S0, DONE, ERR, READY, COUNT};
   logic [4:0] pat = 5'bxxxxx;   // {S4, S3, S2, S1, S0}, settled 1 ps after a change
   localparam logic [4:0] P_IDLE = 5'b11110, P_GAP = 5'b00000, P_PRE = 5'b00111, P_ELIM = 5'b10000,
-                         P_MEAS = 5'b10011;
+                         P_MEAS = 5'b10011, P_EQ = 5'b00110;
 
-  int  n_pre, n_elim, n_meas, n_done, n_illegal;   // since clear_stats
-  int  pre_cyc0, pre_cycles, meas_cyc0, meas_cycles;
+  int  n_pre, n_eq, n_elim, n_meas, n_done, n_illegal;   // since clear_stats
+  int  pre_cyc0, pre_cycles, meas_cyc0, meas_cycles, eq_cyc0, eq_cycles;
   real pre_t0, pre_time;
 
   task automatic clear_stats();
-    n_pre = 0; n_elim = 0; n_meas = 0; n_done = 0; n_illegal = 0;
-    pre_cycles = -1; meas_cycles = -1; pre_time = -1.0;
+    n_pre = 0; n_eq = 0; n_elim = 0; n_meas = 0; n_done = 0; n_illegal = 0;
+    pre_cycles = -1; meas_cycles = -1; eq_cycles = -1; pre_time = -1.0;
   endtask
 
   initial clear_stats();
@@ -72,9 +63,11 @@ module pd_logic_tb;
         pre_time = $realtime - 0.001 - pre_t0;
       end
       if (pat == P_MEAS) meas_cycles = cycles - meas_cyc0;
+      if (pat == P_EQ) eq_cycles = cycles - eq_cyc0;
       pat = {S4, S3, S2, S1, S0};
       case (pat)
         P_PRE:  begin n_pre++; pre_cyc0 = cycles; pre_t0 = $realtime - 0.001; end
+        P_EQ:   begin n_eq++; eq_cyc0 = cycles; end
         P_ELIM: n_elim++;
         P_MEAS: begin n_meas++; meas_cyc0 = cycles; end
         P_IDLE, P_GAP: ;
@@ -85,17 +78,17 @@ module pd_logic_tb;
 
   always @(posedge DONE) n_done++;
 
-  // S0 in PRE: it must fall with CMP's rise, before the next clock edge (design review O4)
+  // S0 in PRE: it must fall with CMP's rise, before the next clock edge, while S1 and S2 stay closed
   real t_cmp_pre = -1.0, s0_lag = -1.0;
   int  cyc_cmp_pre = 0, s0_edges = -1;
-  logic s1s2_with_s0 = 1'b0;
+  logic s1s2_held = 1'b0;
   always @(posedge CMP)
     if (pat == P_PRE) begin t_cmp_pre = $realtime; cyc_cmp_pre = cycles; end
   always @(negedge S0)
     if (pat == P_PRE && t_cmp_pre >= 0.0) begin
       s0_lag = $realtime - t_cmp_pre;
       s0_edges = cycles - cyc_cmp_pre;
-      #0.001 s1s2_with_s0 = (S1 === 1'b0) && (S2 === 1'b0);
+      #0.001 s1s2_held = (S1 === 1'b1) && (S2 === 1'b1);
     end
 
   // outputs stay known once RST_N has fallen
@@ -178,6 +171,10 @@ module pd_logic_tb;
     err = ERR;
   endtask
 
+  // COUNT against x = t_meas f, t_meas = C_RH V_REF / I + t_rise (1 - C_p1 / (C_p1 + C_p2)): the front
+  // end's comparator delay moves both crossings, and the PRE part scales by C_p1 / (C_p1 + C_p2). COUNT is
+  // ceil(t_meas f) with the synchroniser's two cycles taken out, so COUNT - x lies in [0, 1), widened to
+  // [-0.05, 1.05] for the 1 ps time grid.
   function automatic real expect_x();
     real t_meas;
     t_meas = fe.c_rh * fe.v_ref / fe.i_ch + fe.t_rise * 1.0e-9 * (1.0 - fe.c_p1 / (fe.c_p1 + fe.c_p2));
@@ -225,14 +222,17 @@ module pd_logic_tb;
     check("start_before_ready", n_pre == 0 && n_done == 0 && DONE === 1'b0 && {S4, S3, S2, S1, S0} == P_IDLE,
           $sformatf("PRE entered %0d times, DONE rose %0d times", n_pre, n_done));
 
-    // the nominal conversion at 30% RH; its PRE lasts about 4270 cycles (design review L3)
+    // the nominal conversion at 30% RH; its PRE lasts about 4270 cycles
     count_case("count_30pct", 30.0, n_nom);
     x = (fe.v_ref * (fe.c_p1 + fe.c_p2) / fe.i_ch) * 1.0e9 + fe.t_rise;  // PRE in ns
     check("pre_4270_cycles", pre_cycles > 4095 && pre_time - x >= -0.01 && pre_time - x <= 0.01,
           $sformatf("PRE lasted %0d cycles, %.3f ns against %.3f ns from the front end", pre_cycles, pre_time, x));
-    check("pre_stop_async", s0_lag >= 0.0 && s0_lag <= 0.001 && s0_edges == 0 && s1s2_with_s0,
-          $sformatf("S0 fell %.3f ns after CMP rose in PRE, %0d clock edges between, S1 and S2 with it: %b",
-                    s0_lag, s0_edges, s1s2_with_s0));
+    check("pre_stop_async", s0_lag >= 0.0 && s0_lag <= 0.001 && s0_edges == 0 && s1s2_held,
+          $sformatf("S0 fell %.3f ns after CMP rose in PRE, %0d clock edges between, S1 and S2 held closed: %b",
+                    s0_lag, s0_edges, s1s2_held));
+    check("eq_hold", n_eq == 1 && eq_cycles >= 130 && eq_cycles <= 132 && n_elim == 1,
+          $sformatf("EQ (S0 open, S1 and S2 closed) entered %0d times, lasted %0d cycles (128, and 2 to 4 of the stop's synchroniser)",
+                    n_eq, eq_cycles));
     count_case("count_0pct", 0.0, c);
     count_case("count_100pct", 100.0, c);
     set_rh(30.0);
@@ -258,7 +258,7 @@ module pd_logic_tb;
     check("meas_timeout", ok && c == 4095 && e && n_meas == 1 && meas_cycles == 8191,
           $sformatf("COUNT %0d, ERR %b, DONE %b, MEAS %0d cycles", c, e, DONE, meas_cycles));
 
-    // CMP stuck high: never seen low in RESET, so PRE never starts (design review L4)
+    // CMP stuck high: never seen low in RESET, so PRE never starts
     fe.cmp_mode = 1;
     convert(c, e, ok);
     check("cmp_stuck_high", ok && c == 4095 && e && n_pre == 0 && n_meas == 0,
@@ -330,7 +330,7 @@ module pd_logic_tb;
     START = 1'b0;
     wait_cycles(5);
 
-    // a carrier pause of 40 cycles in MEAS lowers the count by 40 (design review L2)
+    // a carrier pause of 40 cycles in MEAS lowers the count by 40
     clear_stats();
     fork
       begin
@@ -350,6 +350,7 @@ module pd_logic_tb;
     reset_in(PH_RESET, 30, "reset");
     reset_in(PH_GAP1, 0, "gap1");
     reset_in(PH_PRE, 2000, "pre");
+    reset_in(PH_EQ, 60, "eq");
     reset_in(PH_GAP2, 0, "gap2");
     reset_in(PH_ELIM, 8, "elim");
     reset_in(PH_MEAS, 1500, "meas");

@@ -1,4 +1,4 @@
-# Tests of the measurement library (scripts/measure.tcl) and the conv post-processing.
+# Measurement library tests
 package require tcltest 2.5
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
@@ -35,26 +35,29 @@ test tc-2 {box method refuses a single value} -body {
 
 test conv-1 {figures of the case log} -body {
     set f [::pd::conv_figures [::pd::read_raw $case]]
-    list [dict get $f count] [format %.3f [dict get $f shift_signed]] \
-        [format %.3f [dict get $f shift_counts]] [format %.2f [dict get $f idd_ua]] \
-        [format %.1f [dict get $f vxy_uv]]
-} -result {2725 0.678 0.678 9.50 12.0}
+    list [dict get $f count] [dict get $f count_half] [format %.3f [dict get $f shift_signed]] \
+        [format %.3f [dict get $f shift_counts]] [format %.3f [dict get $f split_signed]] \
+        [format %.3f [dict get $f split_counts]] [format %.2f [dict get $f idd_ua]] \
+        [format %.1f [dict get $f vxy_uv]] [format %.1f [dict get $f vxy_cp1_uv]]
+} -result {2725 2723 -1.356 1.356 0.678 0.678 9.50 1.2 -2.5}
 
-test conv-2 {the shift is a magnitude: a negative signed shift gives a positive shift_counts} -body {
+test conv-2 {shifts are magnitudes: a negative split and a positive shift, in both orders} -body {
     set raw [::pd::read_raw $case]
-    dict set raw t_cmp_rise.half [expr {[dict get $raw t_meas_start.half] + 200.8e-6}]
+    dict set raw t_cmp_rise.2 [expr {[dict get $raw t_meas_start.2] + 200.8e-6}]
+    dict set raw t_cmp_rise.3 [expr {[dict get $raw t_meas_start.3] + 200.95e-6}]
     set f [::pd::conv_figures $raw]
-    list [expr {[dict get $f shift_signed] < 0}] [expr {[dict get $f shift_counts] > 0}]
-} -result {1 1}
+    list [format %.3f [dict get $f split_signed]] [format %.3f [dict get $f split_counts]] \
+        [format %.3f [dict get $f shift_signed]] [format %.3f [dict get $f shift_counts]]
+} -result {-1.356 1.356 0.678 0.678}
 
 test conv-3 {a missing value is an error, never a zero} -body {
     set raw [::pd::read_raw $case]
-    dict unset raw t_cmp_rise.half
+    dict unset raw t_cmp_rise.3
     ::pd::conv_figures $raw
-} -returnCodes error -result {missing value: t_cmp_rise.half}
+} -returnCodes error -result {missing value: t_cmp_rise.3}
 
 test conv-4 {an unparsed raw line is an error} -setup {
-    set f [makeFile "[case_text]conv_raw: vxy nom = nan-ish\n" garbled.log]
+    set f [makeFile "[case_text]conv_raw: vxy 1 = nan-ish\n" garbled.log]
 } -body {
     ::pd::read_raw $f
 } -cleanup {
@@ -63,9 +66,41 @@ test conv-4 {an unparsed raw line is an error} -setup {
 
 test conv-5 {a timed-out conversion (ERR high) is an error} -body {
     set raw [::pd::read_raw $case]
-    dict set raw err.nom 1.8
+    dict set raw err.1 1.8
     ::pd::conv_figures $raw
 } -returnCodes error -match glob -result {*ERR is set*}
+
+test conv-8 {a later run that repeats the earlier run's values fails} -body {
+    set raw [::pd::read_raw $case]
+    dict for {k v} $raw {
+        if {[regexp {^([a-z_]+)\.2(\.\d+)?$} $k -> name bit]} { dict set raw $name.3$bit $v }
+    }
+    ::pd::conv_figures $raw
+} -returnCodes error -match glob -result {run 3: it starts at * not after the DONE of run 2*}
+
+test conv-9 {a later run whose times lie before the earlier run's fails} -body {
+    set raw [::pd::read_raw $case]
+    foreach name {t_start t_meas_start t_cmp_rise t_done} {
+        dict set raw $name.2 [expr {[dict get $raw $name.2] - 0.0006}]
+    }
+    ::pd::conv_figures $raw
+} -returnCodes error -match glob -result {run 2: it starts at * not after the DONE of run 1*}
+
+test conv-10 {a value left at the bench's -99 fails as not measured} -body {
+    set raw [::pd::read_raw $case]
+    dict set raw vxy.2 -99
+    ::pd::conv_figures $raw
+} -returnCodes error -match glob -result {value vxy.2 = -99 is outside*not measured}
+
+test conv-11 {a run whose comparator rises before MEAS starts fails} -body {
+    set raw [::pd::read_raw $case]
+    dict set raw t_cmp_rise.1 0.0006
+    ::pd::conv_figures $raw
+} -returnCodes error -match glob -result {run 1: START, MEAS, the comparator's rise and DONE are out of order*}
+
+test bits-3 {a bit voltage left at -99 fails as not measured, never a 0} -body {
+    ::pd::bits_to_count {1.8 -99 0} 1.8
+} -returnCodes error -match glob -result {*not measured*}
 
 test conv-6 {the post script prints the figures and exits 0 on the case log} -body {
     set out [exec [info nameofexecutable] [file join $here .. scripts conv_post.tcl] $case]
@@ -74,7 +109,7 @@ test conv-6 {the post script prints the figures and exits 0 on the case log} -bo
 
 test conv-7 {the post script exits 1 when a value is missing} -setup {
     set t [case_text]
-    regsub -line {^conv_raw: t_cmp_rise nom = .*$} $t {} t
+    regsub -line {^conv_raw: t_cmp_rise 1 = .*$} $t {} t
     set f [makeFile $t missing.log]
 } -body {
     catch {exec [info nameofexecutable] [file join $here .. scripts conv_post.tcl] $f} msg opts
@@ -107,5 +142,63 @@ test sim-3 {an output without a conv line is an error} -setup {
 } -cleanup {
     removeFile sim.log
 } -returnCodes error -match glob -result {no conv line*}
+
+test shares-1 {group shares are root sums of squares, signs and order aside} -setup {
+    set f [makeFile "bgr_shares_raw: vref = 0.9\n[join [lmap {d v} {xcore.xmma 0.3 xcore.xmmb -0.4 xcore.xmmr 0 xcore.xmka 0 xcore.xmkb 0 xcore.xmkr 0 xcore.xmpc 0 xcore.xmb 0 xcore.xmd 0 xcore.xmn1 0 xcore.xmn2 0 xea.xm1a 0.1 xea.xm1b 0 xea.xm2a 0 xea.xm2b 0 xea.xm3a -0.12 xea.xm3b 0.05 xea.xm4a 0 xea.xm4b 0 xea.xm3c 0 xea.xm4c 0 xea.xmt1 0 xea.xmbu 0 xea.xmd1 0 xea.xmbn 0 xea.xm5 0} {format {bgr_shares_raw: %s = %s} $d $v}] \n]\n" shares.log]
+} -body {
+    set out [exec [info nameofexecutable] [file join $here .. scripts shares_post.tcl] $f]
+    list [regexp -line {^share_mirror_pct = 0\.5$} $out] [regexp -line {^share_load_pct = 0\.13$} $out] \
+        [regexp -line {^share_pair_pct = 0\.1$} $out] [regexp -line {^share_mos_pct = 0\.5(2|3)} $out]
+} -cleanup {
+    removeFile shares.log
+} -result {1 1 1 1}
+
+test shares-2 {a device missing from the run fails} -setup {
+    set f [makeFile "bgr_shares_raw: xcore.xmma = 0.3\n" shares.log]
+} -body {
+    catch {exec [info nameofexecutable] [file join $here .. scripts shares_post.tcl] $f} msg opts
+    list [dict get $opts -errorcode] [string match *missing* $msg]
+} -cleanup {
+    removeFile shares.log
+} -match glob -result {{CHILDSTATUS * 1} 1}
+
+test post-1 {a post script with no log and no SIGNOFF_DIR fails} -body {
+    set saved [array get ::env SIGNOFF_DIR]
+    unset -nocomplain ::env(SIGNOFF_DIR)
+    set code [catch {exec [info nameofexecutable] [file join $here .. scripts shares_post.tcl]} msg]
+    array set ::env $saved
+    list $code [string match {*no log given*} $msg]
+} -result {1 1}
+
+test sim-4 {every corner of a bench, a corner with no figures kept as its error} -body {
+    set runs [::pd::sim_runs [file join $here cases sweep_sim.log] split_sweep]
+    list [dict keys $runs] [dict get $runs ff_hot shift_c2half_counts] \
+        [string match {*measure t_done*} [dict get $runs ss_cold error]]
+} -result {{tt ss_cold ff_hot} -0.31 1}
+
+test sweep-1 {the sweep's shifts against the nominal run, signs kept} -body {
+    set out [exec [info nameofexecutable] [file join $here .. scripts sweep_post.tcl] \
+                 [file join $here cases sweep_run.log]]
+    list [regexp -line {^shift_c2half_counts = 0\.678} $out] [regexp -line {^shift_c1quarter_counts = -1\.356} $out] \
+        [regexp -line {^shift_c2quarter_counts = 1\.356} $out] [regexp -line {^shift_c1x1p5_counts = -0\.678} $out]
+} -result {1 1 1 1}
+
+test sweep-2 {the sweep's post script fails on a run that is missing} -setup {
+    set t [::pd::read_text [file join $here cases sweep_run.log]]
+    regsub -all -line {^conv_raw: [a-z_]+ 5( \d+)? = .*$} $t {} t
+    set f [makeFile $t sweep_cut.log]
+} -body {
+    catch {exec [info nameofexecutable] [file join $here .. scripts sweep_post.tcl] $f} msg opts
+    list [dict get $opts -errorcode] [string match *missing* $msg]
+} -cleanup {
+    removeFile sweep_cut.log
+} -match glob -result {{CHILDSTATUS * 1} 1}
+
+test sweep-3 {the sweep table keeps a corner that gave no figures} -body {
+    set out [exec [info nameofexecutable] [file join $here .. scripts sweep_table.tcl] \
+                 [file join $here cases sweep_sim.log]]
+    list [regexp -line {^\| tt \| 2724\.20 \| -0\.420 \| \+0\.810 \| -0\.900 \| -0\.200 \|$} $out] \
+        [regexp -line {^\| ss_cold \| no figures: ngspice: Error} $out]
+} -result {1 1}
 
 cleanupTests

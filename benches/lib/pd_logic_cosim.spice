@@ -1,30 +1,7 @@
-* pd_logic_cosim: the logic (rtl/pd_logic.sv) running in Icarus Verilog inside ngspice 45, through the
-* XSPICE code model d_cosim with the ivlng shim. It is the logic's model in the whole-circuit benches; the
-* benches put kit cells of sky130_fd_sc_hd at transistor level between it and the analog blocks.
-*
-* Build first, from the project's root: 'make cosim' compiles the logic to build/logic/pd_logic.vvp.
-* Path: d_cosim looks the compiled logic up from the simulator's working folder, and signoff runs each deck
-* in a folder of its own, so the path is written from the project's root as $ROOT/build/logic/pd_logic.vvp.
-* signoff puts the root in place of $ROOT in decks and in the files that they .include, and links the file
-* into the run's folder (ngspice lowers the case of a path in sim_args). Plain ngspice knows no $ROOT:
-* 'make cosim-demo' copies this file and the demo to build/logic/ with the root written in, and runs there.
-* Keep the .model line on one logical line (continuation lines are fine): signoff finds it by 'ivlng' and
-* 'sim_args = ["$ROOT/...'.
-*
-* Ports: CLK RST_N START CMP in; S0..S4 DONE ERR READY and COUNT[11:0] (C11 = MSB) out; VDDD VSSD.
-* Inputs switch at half the supply, (V(in) - V(VSSD)) against (V(VDDD) - V(VSSD))/2, with no hysteresis
-* and no unknown band (an unknown level on CLK would clock the logic twice). Outputs are 0 or 1 times
-* V(VDDD) - V(VSSD) above VSSD, with 100 ps edges, so they follow the supply at every corner and through a
-* supply ramp. The pins carry no load of their own: the kit cells that the bench puts at the edge carry
-* the real input and output capacitance. The glue adds 10 ps at each bridge and 10 ps in d_cosim (the
-* XSPICE default of 1 ns is not wanted); the logic itself has zero delay, so the kit buffers at the edge
-* give the delays. Icarus times the logic on a 1 ps grid (the module's timescale precision). The input
-* bridge reads its input at the simulator's time points, so a crossing is seen at the first time point
-* after it: with transistor-level edges at the pins the steps there are short, but a slow linear edge may
-* be seen up to a step late (the demo's 2 ns PWL edges gave 0.5 ns from CMP's rise to S0's fall).
-* Cost: d_cosim runs Icarus in a thread of its own and hands over to it at every accepted time point; the
-* 1 ms demo took 14.6 s of CPU (9.5 s user, 5.1 s system) over 349,748 time points, about 40 us a time
-* point; cut to 300 us, the demo took 3.9 s with d_cosim and 0.44 s with the bridges alone.
+* pd_logic_cosim: the logic through d_cosim
+* d_cosim looks the compiled logic up from the run's own folder, so the path is written from the project's
+* root as $ROOT/...: signoff writes the root in and links the file into the run's folder. Keep the .model
+* line one logical line, since signoff finds it by 'ivlng' and 'sim_args = ["$ROOT/...'.
 .subckt pd_logic_cosim CLK RST_N START CMP S0 S1 S2 S3 S4 DONE ERR READY
 + C11 C10 C9 C8 C7 C6 C5 C4 C3 C2 C1 C0 VDDD VSSD
 

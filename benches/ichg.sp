@@ -1,0 +1,122 @@
+ichg: charge source, trim steps, supply, output resistance
+* pd_ichg biased by pd_bgr, loaded as in the whole circuit by the comparator, at the corner's supply and
+* temperature. The output is held at 0.6 V through 1 kOhm; the trim pins sit at VDDA or VSSA.
+* Figures (nA): ich_base_na at code 00000; ich_d0_na to ich_d4_na, what each bit adds alone; ich_default_na
+* at code 01101. ich_vdd_lo_pct and ich_vdd_hi_pct: the change of the default current at 0.95 and 1.05 of
+* the corner's supply. rout_gohm: output resistance at code 01101 from 0.2 to 1.0 V; rout_min_gohm: the
+* smallest over its 0.1 V steps. vdump_v: DUMP while it sinks the default current.
+.include cells/pd_bgr_core.spice
+.include cells/pd_bgr_ea.spice
+.include cells/pd_ichg.spice
+.include cells/pd_cmp.spice
+.include cells/pd_bgr.spice
+
+* Tight tolerances: a 0.1 V step moves the output current by a few pA in 100 nA.
+.options reltol=1e-6 abstol=1e-15
+
+Vdda vdda 0 {vdd}
+Xbgr  vdda 0 vref vbp vbpc pd_bgr
+Xcmp  vdda 0 vref vref cmpo vbp pd_cmp
+Ccmpo cmpo 0 5f
+Cw_vbp  vbp  0 30f
+Cw_vbpc vbpc 0 30f
+Cw_vref vref 0 30f
+
+* trim pins, each at VDDA or VSSA
+Vd4 d4 0 0
+Vd3 d3 0 0
+Vd2 d2 0 0
+Vd1 d1 0 0
+Vd0 d0 0 0
+Xichg vdda 0 vbp vbpc d4 d3 d2 d1 d0 ich dump pd_ichg
+
+* output held at 0.6 V; Rtie joins ICH to DUMP for vdump_v alone
+Rhold ich hold 1k
+Vprobe hold hsrc 0
+Vhold hsrc 0 0.6
+Rtie ich dump 1e15
+
+.control
+set num_threads=1
+let vd = @vdda[dc]
+set s_vd = "$&vd"
+
+* code 00000
+op
+let ich_base_na = 1e9 * i(vprobe)
+let vref_v = v(vref)
+let sense = v(xichg.sense)
+set s_base = "$&ich_base_na"
+set s_vref = "$&vref_v"
+echo "ichg_raw: V_REF $&vref_v V, start-up sense node $&sense V (near VDDA once released)"
+if vref_v < 0.85 or vref_v > 0.95 or sense < vd - 0.3
+  echo "ichg_raw: wrong operating state"
+end
+
+* each bit alone
+foreach b 0 1 2 3 4
+  alter vd$b dc = $s_vd
+  op
+  let ib = 1e9 * i(vprobe) - $s_base
+  echo ich_d{$b}_na = $&ib
+  alter vd$b dc = 0
+end
+
+* code 01101
+alter vd3 dc = $s_vd
+alter vd2 dc = $s_vd
+alter vd0 dc = $s_vd
+op
+let ich_default_na = 1e9 * i(vprobe)
+set s_default = "$&ich_default_na"
+
+* supply at 0.95 and 1.05 of the corner's, trim pins with it
+foreach f 0.95 1.05
+  let vs = $f * $s_vd
+  alter vdda dc = $&vs
+  alter vd3 dc = $&vs
+  alter vd2 dc = $&vs
+  alter vd0 dc = $&vs
+  op
+  let dv = (1e9 * i(vprobe) / $s_default - 1) * 100
+  set s_vdd_$f = "$&dv"
+end
+alter vdda dc = $s_vd
+alter vd3 dc = $s_vd
+alter vd2 dc = $s_vd
+alter vd0 dc = $s_vd
+
+* output resistance
+dc vhold 0.2 1.0 0.1
+let iout = i(vprobe)
+let vout = v(ich)
+let np = length(iout)
+let rout_gohm = 1e-9 * (vout[np - 1] - vout[0]) / (iout[0] - iout[np - 1])
+let rout_min_gohm = rout_gohm
+let k = 0
+while k < np - 1
+  let rs = 1e-9 * (vout[k + 1] - vout[k]) / (iout[k] - iout[k + 1])
+  if rs < rout_min_gohm
+    let rout_min_gohm = rs
+  end
+  let k = k + 1
+end
+set s_rout = "$&rout_gohm"
+set s_rmin = "$&rout_min_gohm"
+
+* DUMP sinking the default current
+alter rhold = 1e15
+alter rtie = 1
+op
+let vdump_v = v(dump)
+
+echo "ich_base_na = $s_base"
+echo "ich_default_na = $s_default"
+echo "ich_vdd_lo_pct = $s_vdd_0.95"
+echo "ich_vdd_hi_pct = $s_vdd_1.05"
+echo "rout_gohm = $s_rout"
+echo "rout_min_gohm = $s_rmin"
+echo "vdump_v = $&vdump_v"
+echo "vref_v = $s_vref"
+.endc
+.end
