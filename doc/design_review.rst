@@ -1,0 +1,297 @@
+Design review
+=============
+
+Every finding of the reviews of pitch-dew, with its severity, what the design does about it and the test
+or run that answers it. The plan was reviewed before any circuit was drawn (tags O, L and B, by failure
+kind); a second review of the plan added four cases; the review of the first landing, on the schematic,
+added R1 to R6; the work that drew the core and the amplifier added N1 to N7.
+
+In the last column, *sim* is ``signoff sim signoff/pitch_dew.toml BENCH --corner C`` and *run* is
+``signoff run`` on the configuration named; *CI* is the sign-off of commit |ci_commit| in .ci/run.
+
+.. |ci_commit| replace:: CI_COMMIT
+
+The plan: ordinary operation
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - O1
+     - ss_cold, 1.62 V: a regular-Vt pair at the comparator's 0.9 V input, or the amplifier's at V_BE,
+       cannot bias its tail.
+     - high
+     - The amplifier's pair is pfet_01v8_lvt in its own n-well at V_BE. The comparator's inputs pass
+       matched lvt NMOS followers, behind which a regular-Vt pair lifts its tail clear of the loads.
+     - bgr_tc prints ea_vsd_mv (V_SD of the amplifier's tail and upper pair devices, whose V_SDsat is 66 to
+       110 mV) and cmp_sat_margin_mv (V_SD − V_SDsat of the comparator's pair and tail, balanced at
+       V_REF): 247 and 119 mV at ss_cold, 111 mV or more at every crossing (datasheet, operating
+       conditions).
+   * - O2
+     - With 100.0 nA at code 13, ff_hot with C0 −15% reaches only 2603 counts at code 00000.
+     - high
+     - The charge source's ratio is set so that the count at tt lies in the middle of the trim range.
+     - conv.count at tt (count_typ), CI; the trim row comes with the model (pending).
+   * - O3
+     - vref_tc and loop_pm need core and amplifier closed together; a configuration with one drawn block
+       cannot give the whole extracted figure.
+     - medium
+     - pitch_dew.toml holds both layouts, so its rows are wholly extracted; each block also has a
+       kind-analog configuration of its own with one row.
+     - run of pd_bgr_core.toml and pd_bgr_ea.toml (SIGNOFF PASS); vref_tc and loop_pm in pitch_dew.toml
+       on both extracted netlists, CI.
+   * - O4
+     - Halving the parasitics moves PRE's crossing by 154 us; a PRE stopped on the clock costs up to
+       0.5 count.
+     - medium
+     - PRE's stop is a flop clocked by the comparator, armed by PRE, that opens S0 before any clock edge.
+     - logic bench case pre_stop_async (S0 falls 0 ns after the comparator, no clock edge between);
+       parasitic_shift at every corner, CI.
+   * - O5
+     - A regular-Vt switch barely conducts at 0.9 V at ss_cold; any V_X − V_Y after PRE stays on C_RH
+       (1 mV is 3 counts).
+     - high
+     - Low-Vt PMOS beside regular NMOS in S0 to S2; EQ holds S1 and S2 closed with no current after PRE
+       (N-row R1).
+     - sw bench (R_on at 0.9 V, datasheet); conv prints vxy_uv at every corner, CI.
+
+The plan: limits, errors and mode changes
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - L1
+     - 1 ms ramp: the start-up lets go while the pnp legs carry pA and an amplifier offset of the wrong
+       sign wins; V_REF settles near 0.35 V.
+     - high
+     - The start-up senses the PTAT drop across R1 and releases at about half the Q2 current; a
+       zero-current detector covers the dead state; EN_EA holds the amplifier's tail on until release.
+     - rows startup and startup_final: bgr_start on 30 samples at every corner, 1 us and 1 ms ramps,
+       extracted core and amplifier, CI.
+   * - L2
+     - A carrier pause of 28 to 40 cycles in MEAS lowers the count silently.
+     - medium
+     - None in the logic, which cannot see the carrier; the datasheet states that the count assumes an
+       unbroken carrier.
+     - logic bench case carrier_pause_meas (40 cycles lower the count by exactly 40).
+   * - L3
+     - PRE lasts about 4270 cycles at tt; a 12-bit limit would end it 16 mV short.
+     - high
+     - A 13-bit phase timer apart from COUNT; a time-out ends in DONE with COUNT = 4095 and ERR.
+     - logic bench cases pre_4270_cycles, pre_timeout, meas_timeout, saturation.
+   * - L4
+     - START right after reset, comparator still high: PRE ends at once and DONE reports 4095 as valid.
+     - high
+     - The comparator must be seen low in RESET and in MEAS; READY 2048 cycles after the reset's release;
+       START before READY or while busy is ignored.
+     - logic bench cases cmp_stuck_high, cmp_stuck_low, cmp_high_after_pre, start_before_ready; the
+       planted fault meas_on_level fails logic_bench.
+   * - L5
+     - After a trim at 27 °C the count follows R_out's +514 ppm/K over temperature.
+     - low
+     - None on silicon that ngspice can show (res_xhigh_po loses its coefficient there); the stretch row
+       trim_drift is expected unmet.
+     - model_temp comes with the model (pending).
+
+The plan: budgets
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - B1
+     - At ss and ff the kit moves every MOS width by ±45 nm: narrow units against wide core devices shift
+       I_ch by 4 to 11% and the trim fails at both extremes.
+     - high
+     - Every ratio from the core to the array is a count of devices of one geometry.
+     - count_corners at ss_cold and ff_hot, CI; ichg bench (unit steps at every corner and crossing).
+   * - B2
+     - σV_T of the low-Vt pair gives 3.5 mV 3 sigma on 50 um2, 3% of V_REF.
+     - medium
+     - 1800 um2 a side (two W=45 L=20 in series).
+     - vref_spread at tt on 30 samples, CI; make vref-shares (pair 0.33%).
+   * - B3
+     - A core mirror error lands on the pnp legs and moves V_REF 1.4 to 1.9 times as much.
+     - medium
+     - Eight units of W=8 L=20 a branch.
+     - vref_spread, CI; make vref-shares (mirrors 0.47%).
+   * - B4
+     - The parasitic-shift budget summed to 1.37 counts and left out the on-chip capacitance of X
+       against Y.
+     - medium
+     - PRE stops asynchronously; a copy of the comparator's input follower loads Y.
+     - parasitic_shift at every corner, CI.
+   * - B5
+     - A signed shift under a lone maximum fails a compliant −0.7 and passes −3.
+     - medium
+     - conv prints shift_counts and split_counts as magnitudes, the signed values beside them.
+     - tcltest case conv-2 (a negative split and a positive shift, in both orders).
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - case
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - 1
+     - The start-up row passes a reference that settles quickly into a wrong state.
+     - high
+     - bgr_start prints settle_us = 1e4 unless the final V_REF is within 5% of 0.900 V; the project's row
+       startup_final holds that final value.
+     - rows startup and startup_final, 30 samples at every corner, CI.
+   * - 2
+     - Breaking the loop at the amplifier's output flatters the phase margin.
+     - medium
+     - bgr_loop injects voltage and current at the unbroken VBP node with every load in place.
+     - loop_pm at every corner on the extracted netlists, run of pd_bgr_ea.toml and CI.
+   * - 3
+     - A trim bench that searches the code again at each supply hides the supply's effect.
+     - medium
+     - The code is found at 1.8 V and 27 °C and held; the error is judged at the corner's supply.
+     - the trim bench comes with the model (pending).
+   * - 4
+     - START as a level restarts conversions while it is held.
+     - low
+     - START acts on a synchronised rise while READY and idle or done, and must fall before the next.
+     - logic bench cases start_held_through_ready, start_held_through_done, start_while_busy.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - R1
+     - C_p1 and C_p2 unequal by a factor of two moved the interval by about 1.6 counts at tt; C_p2 halved
+       at ss_cold gave +2.35 counts from the switches' IR drop alone (0.7 mV on C_RH), and the
+       comparator's 1.3 us lag added t_d C_p2 / (C_p1 + C_p2).
+     - high
+     - At PRE's crossing S0 alone opens; S1 and S2 stay closed through EQ (128 cycles, about eight time
+       constants) so X and Y settle with no current in the switches. The comparator was rebuilt for a
+       short lag: 308 ns at tt, 330 to 380 ns at the corners and crossings (against 1.39 us).
+     - row split_shift (C_p1 alone halved) at every corner, CI: SPLIT_FIGURES; make sweep-split records
+       C_p2 halved and wider splits (doc/split_sweep.md); logic bench cases pre_stop_async and eq_hold.
+   * - R2
+     - A failed measurement keeps the nominal run's value, so a later conversion that never ran passes.
+     - medium
+     - Every value is set to −99 before it is measured; the post script checks each value's range and
+       that each conversion follows the one before it.
+     - tcltest cases conv-8 (a later run repeating the earlier run's values), conv-9 (its times before
+       the earlier run's), conv-10 (a value left at −99), conv-11 and bits-3.
+   * - R3
+     - S3, S4 and the Y dummy return to the digital ground, which the counter's current moves; 1 mV
+       between the grounds is 3 counts.
+     - low to medium
+     - They return to VSSA (pd_sw's new port); the gate drivers stay on VDDD and VSSD. conv's VSSD
+       reaches ground through 0.5 Ohm of its own.
+     - conv at every corner with the digital return in place, CI.
+   * - R4
+     - The comparator's pair had 37 mV of headroom at ff_hot.
+     - low
+     - The rebuilt comparator's regular-Vt pair lifts its tail: 111 mV or more at every corner and
+       crossing.
+     - bgr_tc's cmp_sat_margin_mv, datasheet (operating conditions).
+   * - R5
+     - Cell files opened with paragraphs that refer to the plan and the reviews by section, and two files
+       named the project's own work items.
+     - low
+     - Files begin with their titles; reasons sit beside the devices; the design notes moved to the
+       datasheet.
+     - reading of every cell, bench and script (this change).
+   * - R6
+     - After a fast supply ramp the charge current settled about 25 us after READY.
+     - medium
+     - A replica unit against a half-unit sink kicks the array's bias down until the array conducts.
+     - row ich_settle (within ±0.1% of its final value at READY, both ramps, 30 samples at every corner):
+       within ±0.0003%, CI.
+
+Drawing the core and the amplifier
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - N1
+     - V_REF mean ± 3 sigma before trim, 30 samples at tt: −3.19% to +3.70% against the ±2.5% stretch
+       row. The amplifier's load (weak inversion) held the largest share.
+     - low (stretch row)
+     - Three attempts, each cutting the largest share: the load at four times the area, the pair at twice,
+       the mirror units at L=20. On the schematic the 30 seeds still read −2.76% to +3.06% (one sample at
+       +2.53%; 300 samples −2.20% to +2.32%). On the extracted core and amplifier the 30 seeds read −1.51%
+       to +1.90%, 300 samples −1.99% to +2.10%.
+     - vref_spread_stretch met, CI; make vref-shares; design failures 26 and 27.
+   * - N2
+     - The first faster comparator put its pair in triode at ff_hot (−113 mV).
+     - high
+     - A regular-Vt pair behind the followers.
+     - bgr_tc's cmp_sat_margin_mv at every corner and crossing; design failure 35.
+   * - N3
+     - S1 and S2 release 0.6 to 2.9 fC into X and Y, above the 1 fC an edge of the plan.
+     - low
+     - None: the charges are nearly equal (0.01 to 0.05 fC apart at the corners, 0.52 fC sigma under
+       mismatch at tt), so they add a fixed count of 0.2 to 0.4 that does not move with the parasitics.
+     - sw bench at every corner and crossing (datasheet); parasitic_shift and split_shift, CI.
+   * - N4
+     - X loses 8.5 pA during MEAS at ff_lowv_hot (S2 and S3 open) against the 10 pA budget.
+     - low
+     - None: it moves the count by about 0.3 and does not change with the parasitics.
+     - sw bench at ff_lowv_hot (datasheet).
+   * - N5
+     - The whole circuit's DC operating point did not converge at ff_hot once the charge source had
+       grown, and converged at tt and ss_cold only after source stepping.
+     - high
+     - conv and split_sweep start at power-up with every node at 0 V while the supplies ramp in 1 us;
+       the reference has settled to 0.2 ppm by the first START.
+     - conv at every corner, CI; design failure 38.
+   * - N6
+     - A whole-circuit conversion takes about four times the 5 minutes aimed at, and the extracted core makes
+       each time point dearer.
+     - low
+     - None yet: device bypass was tried and corrupts the operating point (design failure 37); KLU was
+       faster by about a fifth and solved MEAS wrongly at ff_hot (N7). The time stands in signoff/pending.
+     - the README's timing of each configuration in CI.
+   * - N7
+     - With KLU as the solver, X stopped charging in MEAS at ff_hot (0.402 V falling to 0.392 V over
+       35 us) while the charge current flowed into it; the conversion never ended and conv ran out of time.
+     - high
+     - conv and split_sweep use ngspice's default solver, with which the same deck charged X from
+       0.40 V to 0.475 V by 490 us (a transient of the front end alone, without the logic, charged it
+       at 2.8 mV/us with KLU).
+     - conv at ff_hot, CI; design failure 39.

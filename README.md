@@ -7,9 +7,11 @@ conversion charges the sensor and counts the recovered carrier: one comparator m
 crossings, so the count follows C_RH·V_REF·f/I_charge, ignores both parasitics, and its offset only scales
 the gain. At 30% RH it gives 2660 counts after trim; the 12-bit COUNT saturates at 4095.
 
-Everything here is schematic-level: no block is drawn yet. The specification, its locked rows and the plan
-live in the project's shared documents (the specification, the architecture, the design review and the
-tool notes).
+The bandgap core and its error amplifier are drawn (layout/, Magic Tcl on the kit's device generators),
+extracted and signed off; every bench simulates their extracted netlists. The charge source, the
+comparator, the switches and the logic are schematic. doc/datasheet.md is the user guide (a draft until
+the behavioural model lands), doc/design_review.rst the review table and doc/failures.md the design
+failures met. The specification, its locked rows and the plan are the project's shared documents.
 
 ## Block diagram
 
@@ -27,72 +29,95 @@ tool notes).
 
 | block | file | what |
 |---|---|---|
-| pd_bgr_core | cells/pd_bgr_core.spice | Banba core, three 1 µA branches of cascoded PMOS units, Q1:Q2 = 1:8, all resistors counts of one res_high_po unit, start-up that releases on the PTAT drop across R1 and holds the amplifier's tail on until then |
-| pd_bgr_ea | cells/pd_bgr_ea.spice | two-stage Miller amplifier, low-Vt input pair of 900 µm² a side in its own well, 30 pF MIM compensation |
-| pd_ichg | cells/pd_ichg.spice | cascoded charge source, 37 + 1/2/4/8/16 units of 1.953 nA, every ratio a count of one device geometry; DUMP sink |
-| pd_cmp | cells/pd_cmp.spice | low-Vt PMOS-input comparator behind matched NMOS level shifters, preamplifier plus current-comparison stage |
-| pd_sw | cells/pd_sw.spice | S0..S4: transmission gates with half-size dummies, make-before-break steering of ICH, matched dummy load on Y |
-| pd_bgr, pd_afe | cells/pd_bgr.spice, cells/pd_afe.spice | levels above (core + amplifier; all five blocks), included by the benches |
-| pd_logic | rtl/pd_logic.sv | the sequence RESET, PRE, ELIM, MEAS, DONE with break-before-make gaps; PRE ends asynchronously on cmp |
+| pd_bgr_core | cells/pd_bgr_core.spice, layout/pd_bgr_core.tcl | Banba core, three 1 µA branches of eight cascoded W=8 L=20 PMOS units, Q1:Q2 = 1:8, every resistor a count of one res_high_po unit, start-up that releases on the PTAT drop across R1 |
+| pd_bgr_ea | cells/pd_bgr_ea.spice, layout/pd_bgr_ea.tcl | two-stage Miller amplifier, low-Vt input pair of 1800 µm² a side in its own well, 30 pF MIM compensation |
+| pd_ichg | cells/pd_ichg.spice | cascoded charge source, 37 + 1/2/4/8/16 units of 1.963 nA (three core units into 191), every ratio a count of one device geometry; start-up kick; DUMP sink |
+| pd_cmp | cells/pd_cmp.spice | regular-Vt PMOS pair behind matched lvt NMOS followers, linear diode-loaded preamplifier, 2:1 current-comparison stage; lag about 0.3 µs |
+| pd_sw | cells/pd_sw.spice | S0..S4: transmission gates with half-size dummies, make-before-break steering of ICH, S3, S4 and dummies on VSSA, dummy load on Y |
+| pd_bgr, pd_afe | cells/pd_bgr.spice, cells/pd_afe.spice | levels above (core and amplifier; all five blocks), included by the benches |
+| pd_logic | rtl/pd_logic.sv | RESET, PRE, EQ, ELIM, MEAS, DONE with break-before-make gaps; PRE's end opens S0 asynchronously on cmp, S1 and S2 stay closed through EQ |
 
 Ports of the IP: VDDA, VSSA, VDDD, VSSD, CLK, RST_N, START, TRIM[4:0] (default 01101), X, Y, VREF,
-COUNT[11:0], DONE, ERR, READY. START: a synchronised rise of START while READY and idle (or in DONE)
-starts one conversion; START must return low before its next rise counts; minimum pulse width, high and
-low, two carrier cycles. READY rises 2048 cycles after reset release. ERR marks a conversion that timed
-out (COUNT = 4095). The count assumes an unbroken carrier: a pause of k cycles during the measurement
-lowers COUNT by k (the logic cannot see it; a carrier monitor is planned beyond the specification).
+COUNT[11:0], DONE, ERR, READY. The datasheet describes each pin, the sequence and the timing of START.
 
 ## Results
 
-Every figure is schematic unless it says model; none is extracted yet (nothing is drawn). Each names the
-command that made it; `signoff sim` runs are from the project's root after `make cosim`.
+Every figure says whether it comes from the schematic or the extracted layout (the core and the amplifier
+are extracted in every configuration; "extracted" below means those two, with the other blocks as
+schematic). *CI* is the sign-off of commit CI_COMMIT in .ci/run; *sim* is `signoff sim
+signoff/pitch_dew.toml BENCH --corner C` from the project's root after `make all`.
 
 | row (limit) | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2724 (interval 2723.19 counts) | | | schematic, whole circuit; `signoff run signoff/pitch_dew.toml` (CI run of commit bad9172, conv at tt) |
-| count_corners: the same at every corner (1968.4 to 3617.6) | 2724 | 3013 | 2417 | schematic, whole circuit; the same CI run, conv at each corner |
-| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.108 (−0.108) | 0.081 (−0.081) | 0.014 (+0.014) | schematic, whole circuit; same runs (signed shift in brackets) |
-| V_X − V_Y after PRE (design budget 50 µV) | 1.8 µV (3.6 at half) | 1.4 µV (3.3) | 2.4 µV (5.2) | schematic, whole circuit; same runs |
-| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 8.36 µA | 7.49 µA | 9.45 µA | schematic, whole circuit, average from the transient; same runs |
-| vref_tc: V_REF box TC, 0 to 70 °C (at most 75 ppm/°C) | 16.1 | 14.7 | 23.6 | schematic (extracted once drawn); `signoff sim ... bgr_tc --corner C` |
-| V_REF at the corner's temperature (0.900 V) | 0.90033 V | 0.90046 V | 0.90020 V | schematic; same runs |
-| loop_pm: bandgap loop phase margin (at least 55°) | 77.9° | 77.1° | 78.9° | schematic, double injection at VBP with every load; `signoff sim ... bgr_loop --corner C` |
-| loop gain at low frequency; unity-gain frequency | 61.6 dB; 13.1 kHz | 63.1 dB; 13.1 kHz | 58.5 dB; 12.6 kHz | schematic; same runs |
-| vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −3.19% to +3.70% (σ 1.15%): met; stretch missed | | | schematic; `signoff sim ... bgr_mc --corner tt --samples 30` |
-| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst, 30 samples (at most 100 µs) | 44.3 µs | 70.8 µs | 61.8 µs | schematic; `signoff sim ... bgr_start --corner tt,ss_cold,ff_hot --samples 30` |
-| final V_REF after the ramps against 0.900 V (project's row, within ±5%) | −1.84% to +2.66% | −1.91% to +2.75% | −1.73% to +2.53% | schematic; same runs |
-| amplifier pair and tail, smallest V_SD − V_SDsat (design budget 100 mV at ss_cold) | 431 mV | 116 mV | 207 mV | schematic; `signoff sim ... bgr_tc --corner C` |
-| comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat | 142 mV | 223 mV | 37 mV (thin, listed in signoff/pending) | schematic; same runs |
-| logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (59 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
+| vref_tc: V_REF box TC, 0 to 70 °C (at most 75 ppm/°C) | 16.2 | 14.6 | 26.4 | extracted; CI (pitch_dew.toml and pd_bgr_core.toml) |
+| V_REF at the corner's temperature (0.900 V) | 0.90021 V | 0.90037 V | 0.90022 V | extracted; sim bgr_tc |
+| loop_pm: bandgap loop phase margin (at least 55°) | 71.0° | 70.4° | 71.9° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
+| loop gain at low frequency; unity-gain frequency | 61.9 dB; 14.6 kHz | 63.2 dB; 14.5 kHz | 58.9 dB; 14.1 kHz | extracted; sim bgr_loop |
+| vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −1.51% to +1.90% (σ 0.57%): met, stretch met | | | extracted; CI. 300 samples: −1.99% to +2.10% (σ 0.68%), sim bgr_mc --samples 300 |
+| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 55.3 µs | 50.8 µs | 51.3 µs | extracted; CI |
+| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI |
+| ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0003% | +0.0015% | −0.0009% | extracted; CI (worst of 30 samples) |
+| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | COUNT_TT | | | extracted; CI |
+| count_corners: the same at every corner (1968.4 to 3617.6) | COUNT_TT | COUNT_SS | COUNT_FF | extracted; CI |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | SHIFT_TT | SHIFT_SS | SHIFT_FF | extracted; CI (signed shift in brackets) |
+| split_shift (project's row): shift of the interval, C_p1 alone halved (at most 2 counts) | SPLIT_TT | SPLIT_SS | SPLIT_FF | extracted; CI (signed shift in brackets) |
+| V_X − V_Y after EQ, nominal / C_p1 halved (design budget 50 µV) | VXY_TT | VXY_SS | VXY_FF | extracted; CI |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | IDD_TT | IDD_SS | IDD_FF | extracted; CI, average from the transient |
+| comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 534 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, datasheet) |
+| logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (64 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
+| pd_bgr_core and pd_bgr_ea drawn: DRC, LVS, their row at every corner, planted fault | SIGNOFF PASS each | | | extracted; CI (pd_bgr_core.toml, pd_bgr_ea.toml) |
 | trim, model_agree, trim_drift, flow rows | not built | | | signoff/pending |
 
-Simulation time of the whole circuit (a benchmark, not a test): one conv run, two conversions in one
-transient of about 1.15 ms (the 151 µs wait for READY, the nominal conversion, then the one at half
-parasitics), took 24.7 minutes of wall time on one ngspice thread at tt, in the CI run of commit bad9172
-(8 cores shared with the other benches; file times of the run's deck and log): about 12 minutes a
-conversion, against the 5 minutes aimed at. The cost is the carrier's edges (about 34 time points a cycle
-at reltol 1e-3) times some 200 transistors; it stands in signoff/pending. The whole CI run took 25 minutes.
+The block benches (ichg, cmp, sw) and the figures at the four crossings of the supply, temperature and
+process ranges are tabled in the datasheet, section "Operating conditions".
+
+### Run times
+
+| run | wall time | source |
+|---|---|---|
+| signoff run signoff/pd_bgr_core.toml | CORE_S s | CI |
+| signoff run signoff/pd_bgr_ea.toml | EA_S s | CI |
+| signoff run signoff/pitch_dew.toml | PD_MIN min | CI; set by conv, three whole-circuit conversions at each corner in parallel |
+| .ci/run, whole | CI_MIN min | CI, on 8 cores |
+| one conv run at tt alone (three conversions and the 151 µs wait for READY, 1.55 ms) | 59.7 min | sim conv at tt, commit 74f20c1, with two other conv runs on the machine |
+
+A whole-circuit conversion takes about 18 minutes on one ngspice thread, against the 5 minutes aimed at:
+the carrier's edges set about 34 time points a cycle, and the extracted core (303 resistor units and
+1,562 coupling capacitors) makes each point dearer. KLU was about a fifth faster but solved MEAS wrongly at
+ff_hot (design failure 39), and device bypass corrupts the operating point; both were dropped. The aims stand in signoff/pending.
 
 ## Commands
 
-    make count     # builds the logic's simulation view and runs the whole circuit at tt: one conversion
-                   # at nominal parasitics and one at half; prints the count and the interval
-    make test      # builds everything from source, runs the Tcl test suite (tests/all.tcl) and
-                   # `signoff run` on each configuration in signoff/, then prints signoff/pending
+    make layout        # the GDS of the drawn blocks into build/layout/ (Magic, from layout/*.tcl)
+    make count         # the whole circuit at tt: conversions at nominal parasitics, C_p1 halved and
+                       # both halved; prints the count and the interval
+    make test          # builds everything from source, runs the Tcl test suite (tests/all.tcl) and
+                       # `signoff run` on each configuration in signoff/ side by side, then prints
+                       # signoff/pending
+    make crossings     # each block's short bench at the crossings of the ranges (outside CI)
+    make vref-shares   # each device group's share of the V_REF spread (outside CI)
+    make sweep-split   # conversions at uneven splits of the parasitics at every corner (outside CI);
+                       # writes doc/split_sweep.md, failures too
 
 `.ci/run` installs what the project uses, calls `make test` and ends with 'N passed, N failed'.
+`$PYTHON_EXE scripts/layout_png.py pd_bgr_core pd_bgr_ea` renders the layout pictures in doc/ from the
+built GDS.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`); it is not
 part of this repository. `signoff run signoff/pitch_dew.toml` judges every row of the specification at the
-typical, slow-cold and fast-hot corners, with fixed-seed mismatch where matching matters. Its last line
-is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
-stands in signoff/pending, the list of rows not met and parts not built yet, which `make test` prints.
+typical, slow-cold and fast-hot corners, with fixed-seed mismatch where matching matters, on the extracted
+core and amplifier. signoff/pd_bgr_core.toml and signoff/pd_bgr_ea.toml sign off each drawn block alone:
+zero DRC errors, an LVS match, its row at every corner on its extracted netlist, and its planted fault.
+The last line of each run is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed stands in signoff/pending, the list of rows not met and parts not built yet, which
+`make test` prints.
 
 ## Layout of the repository
 
     cells/      hand-written SPICE, one block a file          rtl/      the logic (SystemVerilog)
-    benches/    plain ngspice decks, one a sign-off bench      tb/       the logic's Icarus bench
-    scripts/    Tcl measurements (scripts/measure.tcl)         tests/    tcltest suite, cases, faults
-    signoff/    configuration, locked limits copy, pending     docs/     review table, failures
+    layout/     Magic Tcl layout scripts of the drawn blocks  tb/       the logic's Icarus bench
+    benches/    plain ngspice decks, one a bench              tests/    tcltest suite, cases, faults
+    scripts/    Tcl measurements (scripts/measure.tcl)        doc/      datasheet, review table, failures
+    signoff/    configurations, locked limits copies, pending

@@ -1,7 +1,7 @@
-# Design failures met, with cause and fix
+# Design failures
 
-Each entry: what failed, where it was seen, why, and what changed. Grouped by block, oldest first. The
-runs named are scratch block runs during design unless a sign-off bench is named.
+Each entry says what failed, where it was seen, why, and what changed. Entries are grouped by block,
+oldest first. The runs named are scratch block runs during design unless a sign-off bench is named.
 
 ## Bandgap (pd_bgr_core, pd_bgr_ea)
 
@@ -31,6 +31,35 @@ runs named are scratch block runs during design unless a sign-off bench is named
 10. **A pole at the crossover**: a 6 pF second-stage gate with a nulling resistor left 23° of margin.
     Superseded by fix 8.
 
+26. **The V_REF spread missed its stretch row** (bgr_mc, 30 samples at tt: mean ± 3 sigma −3.19% to
+    +3.70%). A sensitivity run (each MOS gate moved by 1 mV in turn, the change of V_REF times that
+    device's sigma(V_T) from the kit) split sigma = 1.10% into the amplifier's NMOS load 0.78%, its input
+    pair 0.54%, the core mirrors 0.54%, resistors 0.15% and the pnp pair 0.06%. The load runs in weak
+    inversion like the pair, so its offset counts in full. Three attempts, each cutting the largest share,
+    each judged on the 30 fixed seeds and on 300 (signoff sim bgr_mc --samples 30, then 300):
+    attempt 1, the load as two W=4 L=20 in series a side (four times the area at the same V_GS, which the
+    headroom at ff_hot needs): 3.81% and 2.85%; attempt 2, the input pair at twice the area (W=45 L=20,
+    two in series a side): 3.24% and 2.49%; attempt 3, every mirror unit at L=20 in place of 16: 3.06% and 2.32%. These were schematic runs, on
+    which the 30 fixed seeds hold one sample at +2.53%. Once the core and the amplifier were drawn, the
+    sign-off's 30 samples on their extracted netlists (each unit a device of its own, so the seeds draw
+    other samples) read 1.90% (sigma 0.57%), and 300 read 2.10% (sigma 0.68%): the stretch row is met.
+27. **A longer load lost the headroom at ff_hot** (sensitivity and operating-point runs during attempt 1):
+    two W=2 L=20 in series a side halved the load's share but raised its V_GS, left the pair's upper
+    device at V_SD = 0.25 V and moved V_REF by +0.3% at ff_hot (tc_ppm 59). Four in series put V_REF at
+    0.929 V there. Fix: the same W/L at four times the area (W=4 L=20, two in series).
+28. **Layout: the mirror stacks split the branch nodes** (LVS of the first core layout): strapping each
+    mirror unit's drain only to its own cascode left eight series stacks where the schematic has one node
+    sa, sb or sr. Fix: the drain straps of a branch are joined.
+29. **Layout: dummies were not dropped** (LVS): dummy units with source and drain on VDDA but the gate on
+    VBP or VBPC are live devices to netgen. Fix: each dummy's gate is tied to its source.
+30. **Layout: MIM spacing** (DRC of the first core layout): the plate's metal3 lay closer than 1.2 um to
+    other metal3 (capm.2b), the capacitor layer closer than 1.34 um (capm.11), and a via2 sat under the
+    capacitor layer (capm.8). Fix: the landing pads moved out, and the bottom plate's via2 land beyond the
+    top plate.
+31. **Layout: drawing at twice the size, and stubs lost on odd widths** (first core script): without
+    `snap internal`, Magic reads `box values` in lambda; and Tcl's integer division made 1/2 zero for W = 1.
+    Fix: every coordinate carries its `um` suffix, and sizes are doubles before any arithmetic.
+
 ## Charge source (pd_ichg)
 
 11. **1:1 NMOS turnaround 3.8% high** (101.4 nA against 97.7 nA): the two sides sat at 0.49 V and 0.91 V
@@ -41,6 +70,15 @@ runs named are scratch block runs during design unless a sign-off bench is named
 14. **A core copy of two-series, two-parallel units** meant to halve its mismatch gave a +2.9 to +5.3%
     systematic error that moved with the corner. Rejected; the single unit copy stays.
 
+32. **The charge current settled after READY** (bgr_start's new figure ich_ready_pct: +79.7% at tt on a
+    1 us ramp). VBP2 (13 pF of unit gates) and VBPC2 (4 pF) were fed by 250 and 31 nA only once the core
+    ran, so the array's cascodes stayed off while VBP2 fell, and the current then overshot. Fix: a replica
+    array unit against a half-unit sink turns on a kick on VBP2, with a clamp that takes VBPC2 down with
+    it; the error at READY is now within ±0.0003% at every corner and sample.
+33. **A probe current rang under the trapezoidal rule** (bgr_start): the current into DUMP alternated from
+    step to step (by 0.04% on the first cut, by tens of percent with the kick) while every voltage was
+    steady. Fix: bgr_start integrates with Gear's method; settle_us moved by less than 1 us.
+
 ## Comparator (pd_cmp)
 
 15. **3.3 µs delay and 69 ns residue** in the first comparator: its high-gain first stage swung fully and
@@ -49,6 +87,19 @@ runs named are scratch block runs during design unless a sign-off bench is named
 16. **Offset sigma 4.6 mV, then 2.6 mV**: the nfet_01v8's subthreshold mismatch in the followers and
     sinks, a short PMOS mirror and moderate-inversion loads. Fix: lvt followers, sinks and loads;
     strong-inversion L=20 loads and mirror; a wider weak-inversion pair: sigma 1.22 mV (30 samples, tt).
+
+34. **The comparator's lag moved the count with the split of the parasitics** (review of the first
+    landing, R1): 1.39 us from the input crossing to the buffer's output at 2.57 mV/us (benches/cmp.sp at
+    tt). The preamplifier's cross-coupled loads saturated it before the crossing, and its 100 nA output
+    stage slewed its node through 0.9 V. Fix: plain diode loads (a linear stage of gain near 4), a 2:1
+    current-comparison output stage at 1 uA a side: 308 ns at tt, 330 to 380 ns at the crossings, nearly
+    the same at every slope from 2.57 to 5.85 mV/us.
+35. **The faster comparator's pair fell into triode at ff_hot** (bgr_tc's cmp_sat_margin_mv: −113 mV at
+    ff_hot, 59 mV at tt). The strong-inversion diode loads sit at 0.74 V, while behind the followers the
+    low-Vt pair's tail sat at only 0.80 V. Fix: a regular-Vt pair, whose larger V_SG lifts the tail to
+    1.34 V at ff_hot and 1.42 V at ss_cold: 111 mV or more at every corner and crossing.
+36. **The sw bench's transient stopped** ("timestep too small" at S0's edge) with abstol = 1e-15. Fix:
+    abstol 1e-14 and chgtol 1e-17 in that bench.
 
 ## Switches (pd_sw)
 
@@ -92,3 +143,20 @@ runs named are scratch block runs during design unless a sign-off bench is named
 25. **The project's own start-up row was first written as a [[goal]]**, which reads only the figures of
     the specification's rows, so the first CI run failed with 'this run measured no figure
     bgr_start.vref_final_pct'. Fix: a [[spec]] row of the project's own, startup_final.
+37. **Device bypass corrupted the operating point** (a trial of `.options bypass=1` for the conversion's
+    speed, on the cmp bench): the operating point landed at V_REF = 1.80 V with VBP at 1.58 V, a state
+    that no device equations allow; the trial was dropped. KLU alone gave the right state and was kept in
+    conv (about a fifth faster) until design failure 39.
+38. **The whole circuit's operating point did not converge at ff_hot** (the first CI run of conv with
+    the charge source at 3:191: "Too many iterations without convergence" after gmin and source stepping,
+    no time point, every figure void; at tt and ss_cold it converged only after source stepping). Fix:
+    conv and split_sweep start at power-up, every node at 0 V (uic) while the supplies ramp in 1 us, as a
+    tag does in the field. V_REF at ff_hot reads 0.9001611 V at 150 us and 0.9001613 V at 200 us, so the
+    first conversion (START at 160 us) runs on a settled reference.
+39. **X did not charge in MEAS at ff_hot with KLU** (CI's conv at ff_hot ran past 80 minutes in its
+    first conversion). Probes of the ff_hot deck: PRE charged X and Y at 3.1 mV/us and ended at 453 us,
+    EQ and ELIM ran, and in MEAS the charge current reached X through S0 and S1 (0.5 mV across them, the
+    bias nodes steady) while X wandered from 0.402 V down to 0.392 V over 35 us, with steps of 0.4 mV
+    that no current in the circuit can make. The same deck with the default solver charged X from 0.40 V
+    to 0.475 V by 490 us; with KLU and gear integration X fell to 0.365 V. Fix: conv and split_sweep
+    drop KLU.

@@ -1,0 +1,257 @@
+# pitch-dew datasheet (draft)
+
+pitch-dew turns the capacitance of a humidity sensor into a count of the 13.56 MHz carrier of an NFC tag.
+You connect the sensor between X and Y, feed the recovered carrier to CLK and pulse START. The IP charges
+the sensor from a trimmed current of about 100 nA, compares the sensor node with its own 0.900 V bandgap
+reference, and counts carrier cycles while X charges across C_RH alone. At 30% RH the count is 2660 after
+trim, and it ignores the sensor's parasitic capacitances to ground.
+
+This draft holds the design notes, the operating conditions with the block figures at the corners and
+crossings of those conditions, and the layout of the drawn blocks. The transfer curves, the trim and the
+model come with the behavioural model.
+
+## How it counts
+
+One charge current I_ch charges X, and one comparator compares V_X with V_REF. A conversion runs through
+these phases, in carrier cycles of 73.75 ns:
+
+| phase | cycles | S0 | S1 | S2 | S3 | S4 | ends when |
+|---|---|---|---|---|---|---|---|
+| RESET | 64 or more | dump | on | on | on | on | the comparator has been seen low and 64 cycles have passed |
+| gap | 1 | dump | off | off | off | off | |
+| PRE | up to 8191 | on | on | on | off | off | the comparator rises; S0 opens at once, with no clock edge |
+| EQ | 128 | dump | on | on | off | off | X and Y have settled to one voltage with no current in the switches |
+| gap | 1 | dump | off | off | off | off | |
+| ELIM | 16 | dump | off | off | off | on | |
+| MEAS | up to 8191 | on | on | off | off | on | the comparator rises after it has been seen low |
+| DONE | | dump | on | on | on | on | the next START |
+
+PRE charges X and Y together to V_REF. ELIM grounds Y, so X falls to C_p1 V_REF / (C_p1 + C_RH). MEAS then
+charges X alone until it reaches V_REF again, which takes C_RH V_REF / I_ch whatever C_p1 and C_p2 are:
+
+    N = C_RH V_REF f / I_ch          C_RH = 21.80 pF at 30% RH, V_REF = 0.900 V, I_ch = 98.2 nA at code 01101
+
+The comparator's offset moves both crossings alike and only scales the gain. Its delay does not cancel
+in full: PRE overcharges X and Y for the comparator's lag t_d, and the interval gains
+t_d C_p2 / (C_p1 + C_p2), which moves when the parasitics split unevenly. The comparator is therefore
+built for a short lag (about 0.3 us) rather than a small offset, and EQ keeps the switches' on-resistance
+out of the voltage that C_RH holds after PRE.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDDA, VSSA | supply | analog blocks; VDDA's current is the supply current of the specification |
+| VDDD, VSSD | supply | logic, switch drivers and the kit cells at the logic's edge |
+| CLK | input | recovered 13.56 MHz carrier |
+| RST_N | input | asynchronous reset, released through two flops |
+| START | input | a synchronised rise while READY and idle (or in DONE) starts one conversion; high and low for at least two carrier cycles |
+| TRIM[4:0] | input | charge current code, static; 01101 is nominal, each step 2% |
+| X, Y | analog | sensor terminals; X carries the charge current |
+| VREF | output | 0.900 V from about 0.9 MOhm, for capacitive loads only |
+| COUNT[11:0] | output | result, saturating at 4095, valid while DONE is high |
+| DONE | output | the conversion has ended |
+| ERR | output | the conversion timed out (COUNT = 4095) |
+| READY | output | 2048 cycles (151 us) after the reset's release, when the reference and the charge current have settled |
+
+The count assumes an unbroken carrier. A pause of k cycles during MEAS lowers COUNT by k, which the logic
+cannot see.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDDA, VDDD | 1.62 to 1.98 V |
+| temperature | 0 to 70 °C |
+| carrier | 13.56 MHz |
+| sensor | C_RH = 21.54 pF (1 + 0.0004 RH/%), 17.09 pF from each terminal to ground |
+
+The sign-off corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.62 V, 0 °C, resistors and capacitors high) and
+ff_hot (ff, 1.98 V, 70 °C, resistors and capacitors low). Each block's short bench was also run once at
+four crossings of the ranges, which pair a process corner with the other end of supply or temperature,
+or the passives against the transistors:
+
+| crossing | process | supply | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| ss_lowv_cold | ss | 1.62 V | 0 °C | typical |
+| ff_lowv_hot | ff | 1.62 V | 70 °C | typical |
+| ss_passlow_highv_hot | ss | 1.98 V | 70 °C | low |
+| ff_passhigh_lowv_cold | ff | 1.62 V | 0 °C | high |
+
+### Block figures at the corners and crossings
+
+Reference (bgr_tc, the core and the amplifier extracted from their layouts, loaded by the charge source
+and the comparator). tc_ppm is the box method over 0 to 70 °C; ea_vsd_mv is the smallest V_SD of the
+amplifier's tail and upper pair devices (their V_SDsat is 66 to 110 mV); cmp_sat_margin_mv is the
+smallest V_SD − V_SDsat of the comparator's pair and tail, balanced at V_REF.
+
+| corner | V_REF (V) | tc_ppm (ppm/°C) | ea_vsd_mv | cmp_sat_margin_mv |
+|---|---|---|---|---|
+| tt | 0.90021 | 16.2 | 486 | 318 |
+| ss_cold | 0.90037 | 14.6 | 247 | 119 |
+| ff_hot | 0.90022 | 26.4 | 275 | 534 |
+| ss_lowv_cold | 0.89988 | 15.0 | 239 | 114 |
+| ff_lowv_hot | 0.90026 | 22.4 | 279 | 188 |
+| ss_passlow_highv_hot | 0.90038 | 16.0 | 403 | 455 |
+| ff_passhigh_lowv_cold | 0.89931 | 20.3 | 407 | 111 |
+
+Comparator (cmp, biased from the extracted reference, input on 38.9 pF through 1 kOhm, output into the
+kit buffer). The lag runs from the input crossing V_REF plus the offset to the buffer's output crossing
+half the supply, on ramps from 0.4 V (MEAS) and from 0 V (PRE).
+
+| corner | offset (mV) | lag, MEAS 2.57 / 3.22 / 3.30 mV/us (ns) | lag, PRE 2.93 / 3.81 / 5.85 mV/us (ns) |
+|---|---|---|---|
+| tt | −1.1 | 308 / 308 / 309 | 309 / 312 / 310 |
+| ss_cold | −1.9 | 372 / 361 / 360 | 364 / 362 / 343 |
+| ff_hot | −0.7 | 350 / 344 / 339 | 345 / 335 / 319 |
+| ss_lowv_cold | −2.1 | 380 / 366 / 366 | 368 / 352 / 334 |
+| ff_lowv_hot | −1.5 | 348 / 352 / 350 | 351 / 348 / 341 |
+| ss_passlow_highv_hot | −0.9 | 365 / 358 / 357 | 366 / 354 / 336 |
+| ff_passhigh_lowv_cold | −1.7 | 350 / 347 / 345 | 344 / 337 / 330 |
+
+Charge source (ichg, biased from the reference, output held at 0.6 V). The currents are in nA; the
+supply column is the change of the code-01101 current at 0.95 and 1.05 times the corner's supply.
+
+| corner | code 00000 | D0 / D1 / D2 / D3 / D4 | code 01101 | supply (%) | R_out, smallest step (GOhm) | DUMP (V) |
+|---|---|---|---|---|---|---|
+| tt | 72.72 | 1.963 / 3.927 / 7.853 / 15.71 / 31.41 | 98.24 | −0.014 / +0.014 | 14.3 | 0.485 |
+| ss_cold | 65.71 | 1.774 / 3.548 / 7.097 / 14.19 / 28.39 | 88.78 | −0.023 / +0.016 | 14.4 | 0.527 |
+| ff_hot | 82.02 | 2.214 / 4.428 / 8.856 / 17.71 / 35.42 | 110.81 | −0.015 / +0.014 | 13.8 | 0.428 |
+| ss_lowv_cold | 74.73 | 2.018 / 4.036 / 8.072 / 16.14 / 32.29 | 100.97 | −0.025 / +0.016 | 14.3 | 0.532 |
+| ff_lowv_hot | 69.95 | 1.888 / 3.777 / 7.553 / 15.11 / 30.21 | 94.50 | −0.014 / +0.013 | 14.4 | 0.421 |
+| ss_passlow_highv_hot | 84.67 | 2.286 / 4.571 / 9.143 / 18.29 / 36.57 | 114.39 | −0.014 / +0.013 | 13.7 | 0.466 |
+| ff_passhigh_lowv_cold | 63.59 | 1.717 / 3.434 / 6.868 / 13.74 / 27.47 | 85.91 | −0.018 / +0.016 | 14.4 | 0.490 |
+
+Switches (sw, gates driven through kit buffers). The on-resistances are at 0.9 V for S0 to S2 and at 0 V
+for S3 and S4, in kOhm; the leakages of the open switches with 0.9 V across are in pA (ngspice puts 1 pS
+across every junction, so below about 1 pA the figure is the simulator's); the charges are in fC, into X
+and Y when S1 and S2 open after EQ, and into Y when S4 opens.
+
+| corner | R_on S0 / S1 / S2 / S3 / S4 | leakage S1 / S2 / S3 / S4 | charge X / Y, S4 |
+|---|---|---|---|
+| tt | 14.8 / 5.28 / 5.28 / 2.63 / 2.63 | 0.23 / 0.23 / 0.09 / 0.09 | −1.37 / −1.35, +0.04 |
+| ss_cold | 48.3 / 24.3 / 24.3 / 2.92 / 2.92 | 0.02 / 0.02 / 1.09 / 1.09 | −0.59 / −0.58, +0.04 |
+| ff_hot | 6.68 / 2.62 / 2.62 / 2.60 / 2.60 | 4.56 / 4.56 / 1.80 / 1.80 | −2.88 / −2.82, +0.05 |
+| ss_lowv_cold | 48.3 / 24.3 / 24.3 / 2.92 / 2.92 | 0.02 / 0.02 / 1.09 / 1.09 | −0.59 / −0.58, +0.04 |
+| ff_lowv_hot | 20.1 / 8.31 / 8.31 / 3.18 / 3.18 | 4.56 / 4.56 / 3.96 / 3.96 | −1.51 / −1.48, +0.05 |
+| ss_passlow_highv_hot | 9.78 / 3.35 / 3.35 / 3.13 / 3.13 | 2.01 / 2.01 / 0.35 / 0.35 | −1.94 / −1.90, +0.06 |
+| ff_passhigh_lowv_cold | 22.2 / 10.1 / 10.1 / 2.39 / 2.39 | 0.05 / 0.05 / 1.11 / 1.11 | −1.20 / −1.18, +0.04 |
+
+Every block works at every crossing and keeps its design budgets there. Two figures sit near their
+budgets: X loses about 8.5 pA during MEAS at ff_lowv_hot (S2 and S3 together) against 10 pA, and the
+charge that S1 and S2 release into X and Y (0.6 to 2.9 fC) exceeds the 1 fC an edge of the plan. That
+charge is nearly equal on X and Y (their difference is 0.01 to 0.05 fC at the corners, 0.52 fC sigma
+under mismatch at tt), so it adds a fixed count of 0.2 to 0.4 that does not move with the parasitics.
+
+The figures above come from `signoff sim signoff/pitch_dew.toml BENCH --corner CORNER` for tt, ss_cold
+and ff_hot, and `signoff sim benches/crossings.toml BENCH --corner CROSSING` for the crossings, on the
+schematic of every block but the drawn core and amplifier.
+
+## Design
+
+### Bandgap core (pd_bgr_core)
+
+A Banba core runs three equal branches of 1.0 uA, each eight PMOS mirror units (W=8 L=20, 125 nA) with
+their own W=8 L=2 low-voltage cascodes. Branch A feeds Q1 (one pnp_05v5) beside R2a; branch B feeds R1 in
+series with Q2 (eight units) beside R2b; the error amplifier holds V_A = V_B by driving VBP:
+
+    I = V_BE1 / R2 + V_T ln 8 / R1,        V_REF = I R_out
+
+Every resistor is a chain of one res_high_po unit (L = 23.76 um, about 11.7 kOhm): R1 = 10, R2a = R2b = 106
+and R_out = 77 units, so V_REF and its temperature coefficient rest on counts, and the poly's own
+coefficient cancels in V_REF. The count of the IP follows R_out over the mirror ratio and is trimmed.
+
+VBPC comes from one mirror unit (with no cascode, so that it conducts before VBPC exists) through a 1:1
+NMOS turnaround into a weak triode PMOS and a diode copy of the cascode; the mirror units then sit at
+V_SD of 0.25 to 0.32 V.
+
+The start-up senses the PTAT drop across R1 with a small comparator (two lvt devices on V_B against one
+on E2), so it releases only once the Q2 leg carries about half its current, at any temperature. A
+zero-current detector (a leaker gated by V_REF against an NMOS gated by V_A) covers the state in which
+nothing conducts. Either raises EN_EA, which holds the amplifier's tail on and pushes its first stage,
+so the amplifier pulls VBP down. Released, the start-up draws one mirror unit and a few nA.
+
+### Error amplifier (pd_bgr_ea)
+
+The amplifier is a two-stage Miller design. Its input pair is pfet_01v8_lvt in its own n-well, each side
+two W=45 L=20 devices in series (1800 um2 a side). The NMOS mirror load (two W=4 L=20 in series a side) is
+cascoded and runs in weak inversion like the pair, so its area was raised at the same V_GS, which the
+headroom at ff_hot needs. The second stage drives eight diode-connected mirror units, so the core current
+follows it and stays bounded through any transient, and their pull-up outruns the Miller slew on the
+30 pF MIM capacitor, so the loop never winds up.
+
+The V_REF spread before trim splits into the shares of the device groups below (sigma of V_REF, schematic
+at tt). For the MOS devices, `make vref-shares` raises each device's threshold by 1 mV in turn and weighs
+the change of V_REF by that device's sigma(V_T) from the kit; the resistors' and the pnp pair's shares
+come from 30-sample runs with every other device's mismatch removed (a scratch configuration, not kept).
+
+| group | share (%) |
+|---|---|
+| core mirror units | 0.47 |
+| amplifier load | 0.35 |
+| amplifier input pair | 0.33 |
+| amplifier load cascodes | 0.07 |
+| resistors | 0.15 |
+| pnp pair | 0.06 |
+| all MOS devices | 0.68 |
+
+On the extracted core and amplifier, the 30 fixed-seed samples that sign-off judges read −1.51% to
++1.90% (sigma 0.57%), inside the stretch row's ±2.5%, and 300 samples read −1.99% to +2.10% (sigma 0.68%,
+`signoff sim signoff/pitch_dew.toml bgr_mc --corner tt --samples 300`). On the schematic, where each
+branch's eight units are one grouped instance that draws a different sequence of samples, the same 30
+seeds read −2.76% to +3.06%, and 300 samples −2.20% to +2.32% (sigma 0.75%).
+
+### Charge source (pd_ichg)
+
+Two copies of the core's mirror unit feed a 1:1 NMOS turnaround into a diode bank of 127 array units
+(W=2 L=16 with their own W=2 L=8 cascodes), so each array unit carries 1.97 nA. The output is 37 base
+units plus binary groups of 1, 2, 4, 8 and 16 units on TRIM[4:0]: code 01101 gives 50 units, 98.2 nA at
+tt. Every ratio is a count of devices of one geometry, so the corners' width bias cancels. A disabled
+group has its cascode gates at VDDA and neither conducts nor leaks. DUMP is an NMOS diode that takes the
+current near 0.45 V while S0 steers it away from X, so the cascodes stay saturated.
+
+The array's bias nodes carry about 17 pF of unit gates. A replica unit compared with a half-unit sink
+kicks VBP2 down, with a clamp that takes VBPC2 along, until the array carries current, so the charge
+current has settled (within 0.0003%) by READY.
+
+### Comparator (pd_cmp)
+
+Matched lvt NMOS followers shift both inputs down by about 0.5 V into a regular-Vt PMOS pair in its own
+n-well. The pair's larger V_SG lifts its tail clear of the diode loads at ff_hot while the tail keeps
+0.2 V at ss_cold. The preamplifier's loads are plain NMOS diodes in strong inversion (gain near 4, no
+positive feedback), so it stays linear through the crossing. A current-comparison stage mirrors each side
+at 2:1 into a PMOS mirror, and an inverter gives full-swing levels. The comparator draws about 4.4 uA.
+
+### Switches (pd_sw)
+
+S0, S1 and S2 are transmission gates of a low-Vt PMOS, which conducts at 0.9 V from 1.62 V, beside a
+regular-Vt NMOS, which leaks far less when open. S3 and S4 pass 0 V and are regular Vt. Half-size dummies
+on the opposite phase take up the channel charge. S0's two gates share one drive, so near mid-swing both
+conduct and ICH never floats. S3, S4 and the dummies return to VSSA, the ground of V_REF and the
+comparator, while the gate drivers stay on VDDD and VSSD. A copy of the comparator's input follower loads
+Y, so X and Y carry the same on-chip capacitance.
+
+### Logic (pd_logic)
+
+The sequencer, a 13-bit phase timer and the 12-bit saturating counter run on the carrier. The
+comparator's rise in PRE clocks a flop that PRE arms, which opens S0 before the next clock edge; S1 and S2
+stay closed through EQ. A PRE or MEAS that lasts 8191 cycles, or a RESET that never sees the comparator
+low, ends in DONE with COUNT = 4095 and ERR. COUNT is the number of carrier cycles from the edge that
+closes S0 in MEAS to the comparator's rise, with the synchroniser's two cycles taken out.
+
+## Layout
+
+The core and the amplifier are drawn by Magic Tcl scripts (layout/) that place the kit's device
+generators and draw straight straps. `make layout` builds them, and `$PYTHON_EXE scripts/layout_png.py
+pd_bgr_core pd_bgr_ea` renders the pictures below from the built GDS.
+
+pd_bgr_core, 439 x 133 um: two interdigitated rows of mirror units over their cascodes, with dummies at
+the row ends; the resistor array of 303 units in a common pattern with dummies at both ends; the 3 x 3 pnp
+array with Q1 in the centre; the 10 pF MIM capacitor.
+
+![pd_bgr_core](layout_pd_bgr_core.png)
+
+pd_bgr_ea, 46 000 um2: the mirror-unit row at the top, the input pair in common centroid in its own
+n-well, the loads and cascodes below it, and the 30 pF Miller capacitor.
+
+![pd_bgr_ea](layout_pd_bgr_ea.png)
