@@ -9,7 +9,7 @@ added R1 to R6; the work that drew the core and the amplifier added N1 to N7.
 In the last column, *sim* is ``signoff sim signoff/pitch_dew.toml BENCH --corner C`` and *run* is
 ``signoff run`` on the configuration named; *CI* is the sign-off of commit |ci_commit| in .ci/run.
 
-.. |ci_commit| replace:: CI_COMMIT
+.. |ci_commit| replace:: b3bb973
 
 The plan: ordinary operation
 ----------------------------
@@ -200,7 +200,7 @@ Review of the first landing
      - At PRE's crossing S0 alone opens; S1 and S2 stay closed through EQ (128 cycles, about eight time
        constants) so X and Y settle with no current in the switches. The comparator was rebuilt for a
        short lag: 308 ns at tt, 330 to 380 ns at the corners and crossings (against 1.39 us).
-     - row split_shift (C_p1 alone halved) at every corner, CI: SPLIT_FIGURES; make sweep-split records
+     - row split_shift (C_p1 alone halved) at every corner, CI: 0.50 counts at tt, 1.02 at ss_cold, 0.38 at ff_hot; make sweep-split records
        C_p2 halved and wider splits (doc/split_sweep.md); logic bench cases pre_stop_async and eq_hold.
    * - R2
      - A failed measurement keeps the nominal run's value, so a later conversion that never ran passes.

@@ -44,25 +44,25 @@ COUNT[11:0], DONE, ERR, READY. The datasheet describes each pin, the sequence an
 
 Every figure says whether it comes from the schematic or the extracted layout (the core and the amplifier
 are extracted in every configuration; "extracted" below means those two, with the other blocks as
-schematic). *CI* is the sign-off of commit CI_COMMIT in .ci/run; *sim* is `signoff sim
+schematic). *CI* is the sign-off of commit b3bb973 in .ci/run; *sim* is `signoff sim
 signoff/pitch_dew.toml BENCH --corner C` from the project's root after `make all`.
 
 | row (limit) | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
 | vref_tc: V_REF box TC, 0 to 70 °C (at most 75 ppm/°C) | 16.2 | 14.6 | 26.4 | extracted; CI (pitch_dew.toml and pd_bgr_core.toml) |
 | V_REF at the corner's temperature (0.900 V) | 0.90021 V | 0.90037 V | 0.90022 V | extracted; sim bgr_tc |
-| loop_pm: bandgap loop phase margin (at least 55°) | 71.0° | 70.4° | 71.9° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
-| loop gain at low frequency; unity-gain frequency | 61.9 dB; 14.6 kHz | 63.2 dB; 14.5 kHz | 58.9 dB; 14.1 kHz | extracted; sim bgr_loop |
+| loop_pm: bandgap loop phase margin (at least 55°) | 70.9° | 70.3° | 71.8° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
+| loop gain at low frequency; unity-gain frequency | 61.9 dB; 14.6 kHz | 63.2 dB; 14.5 kHz | 58.9 dB; 14.1 kHz | extracted; CI (bgr_loop's log) |
 | vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −1.51% to +1.90% (σ 0.57%): met, stretch met | | | extracted; CI. 300 samples: −1.99% to +2.10% (σ 0.68%), sim bgr_mc --samples 300 |
 | startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 55.3 µs | 50.8 µs | 51.3 µs | extracted; CI |
 | startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI |
 | ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0003% | +0.0015% | −0.0009% | extracted; CI (worst of 30 samples) |
-| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | COUNT_TT | | | extracted; CI |
-| count_corners: the same at every corner (1968.4 to 3617.6) | COUNT_TT | COUNT_SS | COUNT_FF | extracted; CI |
-| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | SHIFT_TT | SHIFT_SS | SHIFT_FF | extracted; CI (signed shift in brackets) |
-| split_shift (project's row): shift of the interval, C_p1 alone halved (at most 2 counts) | SPLIT_TT | SPLIT_SS | SPLIT_FF | extracted; CI (signed shift in brackets) |
-| V_X − V_Y after EQ, nominal / C_p1 halved (design budget 50 µV) | VXY_TT | VXY_SS | VXY_FF | extracted; CI |
-| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | IDD_TT | IDD_SS | IDD_FF | extracted; CI, average from the transient |
+| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2721 | | | extracted; CI |
+| count_corners: the same at every corner (1968.4 to 3617.6) | 2721 | 3009 | 2414 | extracted; CI |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.353 (−0.35) | 0.339 (−0.34) | 0.203 (−0.20) | extracted; CI (signed shift in brackets) |
+| split_shift (project's row): shift of the interval, C_p1 alone halved (at most 2 counts) | 0.502 (+0.50) | 1.017 (+1.02) | 0.380 (+0.38) | extracted; CI (signed shift in brackets) |
+| V_X − V_Y after EQ, nominal / C_p1 halved (design budget 50 µV) | 0.03 / −10.1 µV | −0.03 / −4.5 µV | 0.11 / −23.4 µV | extracted; CI |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 10.43 µA | 9.18 µA | 12.03 µA | extracted; CI, average from the transient |
 | comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 534 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, datasheet) |
 | logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (64 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
 | pd_bgr_core and pd_bgr_ea drawn: DRC, LVS, their row at every corner, planted fault | SIGNOFF PASS each | | | extracted; CI (pd_bgr_core.toml, pd_bgr_ea.toml) |
@@ -75,13 +75,13 @@ process ranges are tabled in the datasheet, section "Operating conditions".
 
 | run | wall time | source |
 |---|---|---|
-| signoff run signoff/pd_bgr_core.toml | CORE_S s | CI |
-| signoff run signoff/pd_bgr_ea.toml | EA_S s | CI |
-| signoff run signoff/pitch_dew.toml | PD_MIN min | CI; set by conv, three whole-circuit conversions at each corner in parallel |
-| .ci/run, whole | CI_MIN min | CI, on 8 cores |
-| one conv run at tt alone (three conversions and the 151 µs wait for READY, 1.55 ms) | 59.7 min | sim conv at tt, commit 74f20c1, with two other conv runs on the machine |
+| signoff run signoff/pd_bgr_core.toml | 38 s | CI |
+| signoff run signoff/pd_bgr_ea.toml | 33 s | CI |
+| signoff run signoff/pitch_dew.toml | 79.7 min | CI; set by conv, three whole-circuit conversions at each corner in parallel |
+| .ci/run, whole | 79.7 min | CI, on 8 cores |
+| conv, three conversions and the 151 µs wait for READY, each corner on one thread | tt 77.1, ss_cold 78.7, ff_hot 62.7 min | CI, the three corners side by side |
 
-A whole-circuit conversion takes about 18 minutes on one ngspice thread, against the 5 minutes aimed at:
+A whole-circuit conversion takes about 23 minutes on one ngspice thread, against the 5 minutes aimed at:
 the carrier's edges set about 34 time points a cycle, and the extracted core (303 resistor units and
 1,562 coupling capacitors) makes each point dearer. KLU was about a fifth faster but solved MEAS wrongly at
 ff_hot (design failure 39), and device bypass corrupts the operating point; both were dropped. The aims stand in signoff/pending.

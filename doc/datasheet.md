@@ -203,8 +203,9 @@ seeds read −2.76% to +3.06%, and 300 samples −2.20% to +2.32% (sigma 0.75%).
 
 ### Charge source (pd_ichg)
 
-Two copies of the core's mirror unit feed a 1:1 NMOS turnaround into a diode bank of 127 array units
-(W=2 L=16 with their own W=2 L=8 cascodes), so each array unit carries 1.97 nA. The output is 37 base
+Three copies of the core's mirror unit feed a 1:1 NMOS turnaround (twelve cascoded units a side) into a
+diode bank of 191 array units (W=2 L=16 with their own W=2 L=8 cascodes), so each array unit carries
+1.963 nA at tt. The output is 37 base
 units plus binary groups of 1, 2, 4, 8 and 16 units on TRIM[4:0]: code 01101 gives 50 units, 98.2 nA at
 tt. Every ratio is a count of devices of one geometry, so the corners' width bias cancels. A disabled
 group has its cascode gates at VDDA and neither conducts nor leaks. DUMP is an NMOS diode that takes the
