@@ -182,6 +182,11 @@ set N  sky130_fd_pr__nfet_01v8
 # C (right): the Miller capacitor. The channel between A/N and C carries the metal3 risers.
 set pitch 22.0
 proc col {i} { return [expr {12.6 + $::pitch * $i}] }
+# one row of equal devices, column 0 onwards
+proc row {type w l y names} {
+    set i 0
+    foreach n $names { dev $n $type $w $l [col $i] $y; incr i }
+}
 
 # channel risers
 set xD1 137.0
@@ -239,18 +244,8 @@ set yAm 49.7
 set yAt 75.9
 ring n 1.0 $yAb 134.2 $yAt [list $yAm]
 
-dev XDA_1   $PL 22.5 20 [col 0] $yA1
-dev XM1A_1  $PL 22.5 20 [col 1] $yA1
-dev XM2A_1  $PL 22.5 20 [col 2] $yA1
-dev XM2A_2  $PL 22.5 20 [col 3] $yA1
-dev XM1A_2  $PL 22.5 20 [col 4] $yA1
-dev XDA_2   $PL 22.5 20 [col 5] $yA1
-dev XDA_3   $PL 22.5 20 [col 0] $yA2
-dev XM2B_1  $PL 22.5 20 [col 1] $yA2
-dev XM1B_1  $PL 22.5 20 [col 2] $yA2
-dev XM1B_2  $PL 22.5 20 [col 3] $yA2
-dev XM2B_2  $PL 22.5 20 [col 4] $yA2
-dev XDA_4   $PL 22.5 20 [col 5] $yA2
+row $PL 22.5 20 $yA1 {XDA_1 XM1A_1 XM2A_1 XM2A_2 XM1A_2 XDA_2}
+row $PL 22.5 20 $yA2 {XDA_3 XM2B_1 XM1B_1 XM1B_2 XM2B_2 XDA_4}
 
 # upper row: sources to the ring (TAIL)
 foreach d {XDA_1 XDA_2} { dummy $d t $yAt }
@@ -302,12 +297,7 @@ set yNm 8.8
 set yNt 20.4
 ring p 1.0 $yNb 134.2 $yNt [list $yNm]
 
-dev XDN_1 $N 4 20 [col 0] $yN1
-dev XM3A  $N 4 20 [col 1] $yN1
-dev XM4A  $N 4 20 [col 2] $yN1
-dev XM4B  $N 4 20 [col 3] $yN1
-dev XM3B  $N 4 20 [col 4] $yN1
-dev XDN_2 $N 4 20 [col 5] $yN1
+row $N 4 20 $yN1 {XDN_1 XM3A XM4A XM4B XM3B XDN_2}
 
 foreach d {XDN_1 XDN_2} { dummy $d b $yNb }
 leg XM3A l $yNb; sdv XM3A r 1.5; gv XM3A t
