@@ -34,3 +34,29 @@ cosim-demo: cosim
 	@sed -e 's|$$ROOT/benches/lib/pd_logic_cosim.spice|pd_logic_cosim.spice|' -e 's|$$ROOT|$(CURDIR)|g' \
 	  tests/cases/cosim_demo.sp > $(LOGIC_BUILD)/cosim_demo.sp
 	cd $(LOGIC_BUILD) && ngspice -b cosim_demo.sp
+
+# Gate-level bench: the same bench on the flow's synthesised netlist, with the kit's cell models
+# (functional, no timing). The netlist's module is renamed so that a shell with the bench's view of the
+# phase register takes its place. The figures are printed as gates_failures and gates_unknown_outputs;
+# the flow bench runs it on the synthesised and on the final netlist.
+GATES_NETLIST ?= build/flow/results/sky130hd/pd_logic/base/1_2_yosys.v
+GATES_MODELS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GATES_IVERILOG = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=
+
+.PHONY: logic-gates
+
+$(LOGIC_BUILD)/pd_logic_netlist.v: $(GATES_NETLIST) | $(LOGIC_BUILD)
+	sed 's/^module pd_logic *(/module pd_logic_netlist (/' $< > $@
+	@grep -q '^module pd_logic_netlist (' $@ || { echo "logic-gates: no module pd_logic in $<"; rm -f $@; exit 1; }
+
+$(LOGIC_BUILD)/pd_logic_gates_tb.vvp: $(LOGIC_BUILD)/pd_logic_netlist.v tb/pd_logic_gates.sv $(LOGIC_TB) | $(LOGIC_BUILD)
+	$(GATES_IVERILOG) -s pd_logic_tb -o $@ $(GATES_MODELS)/primitives.v $(GATES_MODELS)/sky130_fd_sc_hd.v \
+	  $(LOGIC_BUILD)/pd_logic_netlist.v tb/pd_logic_gates.sv $(LOGIC_TB)
+
+logic-gates: $(LOGIC_BUILD)/pd_logic_gates_tb.vvp
+	@vvp -n $< > $(LOGIC_BUILD)/pd_logic_gates_tb.log; status=$$?; \
+	 grep -v '\$$finish called' $(LOGIC_BUILD)/pd_logic_gates_tb.log \
+	   | sed -e 's/^failures = /gates_failures = /' -e 's/^unknown_outputs = /gates_unknown_outputs = /'; \
+	 test $$status -eq 0 && \
+	 test $$(grep -c '^failures = [0-9]*$$' $(LOGIC_BUILD)/pd_logic_gates_tb.log) -eq 1 && \
+	 test $$(grep -c '^unknown_outputs = [0-9]*$$' $(LOGIC_BUILD)/pd_logic_gates_tb.log) -eq 1
