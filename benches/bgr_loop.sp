@@ -55,6 +55,12 @@ let ti = -iz / (iz + 1)
 let t = (tv * ti - 1) / (tv + ti + 2)
 let tdb = db(t)
 let tph = 180 / pi * cph(t)
+* record the loop gain and phase in the run's folder for the datasheet's plot
+let loop_gain_db = tdb
+let loop_phase_deg = tph
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt loop_gain_db loop_phase_deg
 let gain_db = tdb[0]
 let ph0 = tph[0]
 let ugf_hz = -1

@@ -52,6 +52,13 @@ foreach t 0 10 20 30 40 50 60 70
   echo "bgr_tc_raw: vref at $t C = $&vr"
 end
 compose vl values $vals
+* record V_REF(T) in the run's folder for the datasheet's plot
+compose temp_c values 0 10 20 30 40 50 60 70
+let vref_v = vl
+setscale temp_c
+set wr_singlescale
+set wr_vecnames
+wrdata vref_temp.txt vref_v
 let vmin = vecmin(vl)
 let vmax = vecmax(vl)
 let vmean = mean(vl)
