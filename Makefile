@@ -9,9 +9,23 @@ SIGNOFF     ?= signoff
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all count test unit signoff pending clean layout sweep-split vref-shares crossings
-all: cosim layout
+all: cosim layout model
 
 include rtl/logic.mk
+
+# Behavioural model: each Verilog-A file in model/ compiled by OpenVAF into build/model/.
+MODEL_BLOCKS := $(basename $(notdir $(wildcard model/*.va)))
+.PHONY: model model-count
+model: $(MODEL_BLOCKS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf -o $@ $<
+
+# Block runs and one model conversion at 30% RH at every corner, without the transistors (outside CI);
+# compare with the whole-circuit counts of the conv bench.
+model-count: all
+	$(SIGNOFF) sim signoff/pitch_dew.toml model_count --corner tt,ss_cold,ff_hot | tee build/model_count.log
 
 # Layout: each Magic Tcl script in layout/ writes its cell's GDS into build/layout/.
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -42,6 +56,20 @@ vref-shares: all
 sweep-split: all
 	-$(SIGNOFF) sim signoff/pitch_dew.toml split_sweep --corner tt,ss_cold,ff_hot | tee build/sweep_split.log
 	$(TCLSH) scripts/sweep_table.tcl build/sweep_split.log > doc/split_sweep.md
+
+# Count noise estimated from .noise at three corners, one after another on one thread (outside CI).
+.PHONY: noise plots
+noise: all
+	@set -o pipefail; for c in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/pitch_dew.toml noise --corner $$c || exit 1; \
+	done | tee build/noise.log
+	@test "$$(grep -c 'count_noise_rms=' build/noise.log)" = 3 || { echo "noise: a corner printed no count_noise_rms"; exit 1; }
+
+# Datasheet plots into doc/plots/ from the files that recorded runs leave: bgr_tc and bgr_loop at
+# tt,ss_cold,ff_hot in build/signoff/, the others in build/plots/ (add them to PLOTS once recorded).
+PLOTS ?= vref_temp loop_gain
+plots:
+	$(TCLSH) scripts/plots.tcl $(PLOTS)
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -75,3 +103,23 @@ test: all
 
 clean:
 	rm -rf build
+
+# The logic's stock flow, its timing and the gate-level bench (the flow bench's command)
+.PHONY: flow
+flow:
+	$(TCLSH) scripts/flow_run.tcl
+
+# Model sweeps (outside CI): each writes its data into build/ and its table into doc/, kept when a row
+# misses. trim-sweep is the trim row's 90 runs, two at a time.
+.PHONY: transfer temperature trim-sweep
+transfer: all
+	-$(SIGNOFF) sim signoff/pitch_dew.toml model_transfer --corner tt -j 2 | tee build/transfer.log
+	$(TCLSH) scripts/sweeps.tcl table transfer build/signoff/pitch_dew.sim.model_transfer "make transfer"
+
+temperature: all
+	-$(SIGNOFF) sim signoff/pitch_dew.toml model_temp --corner tt,ss_cold,ff_hot -j 2 | tee build/temperature.log
+	$(TCLSH) scripts/sweeps.tcl table temperature build/signoff/pitch_dew.sim.model_temp "make temperature"
+
+trim-sweep: all
+	-$(SIGNOFF) sim signoff/pitch_dew.toml trim --corner tt,ss_cold,ff_hot --samples 30 -j 2 | tee build/trim_sweep.log
+	$(TCLSH) scripts/sweeps.tcl table trim build/signoff/pitch_dew.sim.trim "make trim-sweep"

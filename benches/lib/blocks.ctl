@@ -1,0 +1,72 @@
+* blocks: one point's block measurements
+* The caller sets s_tag (the point's name), s_vdd and s_temp. Raw values print as
+* 'blocks_raw: NAME TAG = value'; a value that a meas sets is -99 until it succeeds.
+.control
+echo "blocks_raw: vdd $s_tag = $s_vdd"
+echo "blocks_raw: temp $s_tag = $s_temp"
+
+* supply and temperature
+alter vdda dc = $s_vdd
+option temp = $s_temp
+
+* reference, base current, each trim group alone, output resistance at code 01101 from 0.2 to 1.0 V
+dc vsel 0 8 1
+let vref_v = v(vref)[0]
+let ich_base = i(vprobe)[0]
+echo "blocks_raw: vref $s_tag = $&vref_v"
+echo "blocks_raw: ich_base $s_tag = $&ich_base"
+foreach b 0 1 2 3 4
+  let ib = i(vprobe)[$b + 1] - ich_base
+  echo "blocks_raw: i_d$b $s_tag = $&ib"
+end
+let cur_low = i(vprobe)[7]
+let cur_high = i(vprobe)[8]
+let rout = 0.8 / (cur_low - cur_high)
+echo "blocks_raw: rout $s_tag = $&rout"
+let ich_default = i(vprobe)[6]
+echo "blocks_raw: ich_default $s_tag = $&ich_default"
+set s_vr = "$&vref_v"
+alter vsel dc = 6
+
+* comparator on two ramps from 20 mV below V_REF, at 2.57 and 5.85 mV/us (the slowest MEAS and the
+* fastest PRE ramp): the input at the output's crossing is V_REF + offset + slope x lag
+* A dc sweep of INP took 1.7 s a point on the extracted core, so the offset comes from the ramps too.
+let vhalf = $s_vdd / 2
+set s_half = "$&vhalf"
+foreach sl 2570 5850
+  let v0 = $s_vr - 0.02
+  let v1 = $s_vr + 0.02
+  let t1 = 1u + 0.04 / $sl
+  alter @vramp[pwl] = [ 0 $&v0 1u $&v0 $&t1 $&v1 ]
+  let t_stop = 1u + 0.02 / $sl + 2u
+  tran 10n $&t_stop 0 100n
+  let ty = -99
+  meas tran ty when v(cmpb)=$s_half rise=1 td=1u
+  let vy = -99
+  if ty > 0
+    meas tran vy find v(inp) at=$&ty
+  end
+  set s_vin_$sl = "$&vy"
+end
+let lag = ($s_vin_5850 - $s_vin_2570) / (5850 - 2570)
+let offset = $s_vin_2570 - 2570 * lag - $s_vr
+if $s_vin_2570 < 0 or $s_vin_5850 < 0
+  let lag = -99
+  let offset = -99
+end
+echo "blocks_raw: offset $s_tag = $&offset"
+echo "blocks_raw: lag $s_tag = $&lag"
+
+* V_REF and the charge current at code 01101 at 0, 35 and 70 C
+foreach t 0 35 70
+  option temp = $t
+  let vk = -99
+  let ik = -99
+  op
+  let vk = v(vref)
+  let ik = i(vprobe)
+  echo "blocks_raw: vref_at $s_tag $t = $&vk"
+  echo "blocks_raw: ich_at $s_tag $t = $&ik"
+end
+option temp = $s_temp
+.endc

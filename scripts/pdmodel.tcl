@@ -1,0 +1,375 @@
+# Behavioural model runs
+package require Tcl 8.6
+
+namespace eval ::pdmodel {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable blocks [list pd_ref_model pd_ichg_model pd_cmp_model pd_sw_model]
+    variable f_carrier 13.56e6
+    # largest time step of a model conversion: the logic sees the comparator's rise within it
+    variable step 30n
+    namespace export *
+}
+
+# Prints a progress line.
+proc ::pdmodel::say {text} {
+    puts "pdmodel: $text"
+    flush stdout
+}
+
+# The whole text of a file.
+proc ::pdmodel::read_text {path} {
+    set fh [open $path r]
+    try { return [read $fh] } finally { close $fh }
+}
+
+proc ::pdmodel::write_text {path text} {
+    set fh [open $path w]
+    try { puts -nonewline $fh $text } finally { close $fh }
+}
+
+# Reads 'PREFIX word [word ...] = value' lines into a dict keyed by the words joined by spaces. A line
+# with the prefix that does not parse is an error, and so is a value of -99 or 99, which the decks set
+# before they measure.
+proc ::pdmodel::read_raw {text prefix} {
+    set out [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![string match "${prefix}*" $line]} { continue }
+        set body [string trim [string range $line [string length $prefix] end]]
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_. ]*?)\s*=\s*(\S+)$} $body -> words value]
+                || ![string is double -strict $value]} {
+            error "unparsed line: $line"
+        }
+        if {$value == -99 || $value == 99} { error "not measured: $line" }
+        dict set out [join $words " "] $value
+    }
+    return $out
+}
+
+# The value under KEY in dict D, or an error naming it.
+proc ::pdmodel::need {d key} {
+    if {![dict exists $d $key]} { error "missing value: $key" }
+    return [dict get $d $key]
+}
+
+# Writes the session settings that signoff gives its own runs into DIR/.spiceinit, which ngspice reads
+# from the folder it starts in.
+proc ::pdmodel::spiceinit {dir} {
+    write_text [file join $dir .spiceinit] [join {
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
+    } \n]\n
+}
+
+# Least-squares quadratic y = a + b x + c x^2 through the points; returns {a b c}.
+proc ::pdmodel::fit_quadratic {xs ys} {
+    if {[llength $xs] != [llength $ys]} { error "fit: [llength $xs] x against [llength $ys] y" }
+    if {[llength $xs] < 3} { error "fit: a quadratic needs at least three points" }
+    # normal equations
+    foreach k {0 1 2 3 4} { set s($k) 0.0 }
+    foreach k {0 1 2} { set t($k) 0.0 }
+    foreach x $xs y $ys {
+        foreach k {0 1 2 3 4} { set s($k) [expr {$s($k) + $x ** $k}] }
+        foreach k {0 1 2} { set t($k) [expr {$t($k) + $y * $x ** $k}] }
+    }
+    set m [list [list $s(0) $s(1) $s(2) $t(0)] [list $s(1) $s(2) $s(3) $t(1)] [list $s(2) $s(3) $s(4) $t(2)]]
+    # Gaussian elimination with partial pivoting
+    for {set i 0} {$i < 3} {incr i} {
+        set p $i
+        for {set r [expr {$i + 1}]} {$r < 3} {incr r} {
+            if {abs([lindex $m $r $i]) > abs([lindex $m $p $i])} { set p $r }
+        }
+        if {abs([lindex $m $p $i]) < 1e-300} { error "fit: the points do not fix a quadratic" }
+        set row [lindex $m $p]; lset m $p [lindex $m $i]; lset m $i $row
+        for {set r 0} {$r < 3} {incr r} {
+            if {$r == $i} { continue }
+            set f [expr {[lindex $m $r $i] / [lindex $m $i $i]}]
+            for {set c $i} {$c < 4} {incr c} {
+                lset m $r $c [expr {[lindex $m $r $c] - $f * [lindex $m $i $c]}]
+            }
+        }
+    }
+    set out {}
+    for {set i 0} {$i < 3} {incr i} { lappend out [expr {[lindex $m $i 3] / [lindex $m $i $i]}] }
+    return $out
+}
+
+# Parameters of one block-run point from its raw values (TAG names the point): a dict of vdd, temp,
+# vref, ich_base, i_d0 to i_d4 (A), rout (Ohm), offset (V), lag (s), and the temperature terms
+# vref_tc1, vref_tc2, ich_tc1, ich_tc2 of quadratics about the point's temperature, through
+# 0, 35 and 70 C.
+proc ::pdmodel::point_params {raw tag} {
+    set p [dict create]
+    foreach name {vdd temp vref ich_base i_d0 i_d1 i_d2 i_d3 i_d4 rout offset lag} {
+        dict set p $name [need $raw "$name $tag"]
+    }
+    # check the signs and sizes that a working block gives
+    if {[dict get $p vref] < 0.5 || [dict get $p vref] > 1.3} { error "point $tag: V_REF [dict get $p vref] V" }
+    if {[dict get $p ich_base] <= 0} { error "point $tag: base current [dict get $p ich_base] A" }
+    foreach b {0 1 2 3 4} {
+        if {[dict get $p i_d$b] <= 0} { error "point $tag: trim group $b adds [dict get $p i_d$b] A" }
+    }
+    if {[dict get $p rout] <= 0} { error "point $tag: output resistance [dict get $p rout] Ohm" }
+    if {[dict get $p lag] <= 0 || [dict get $p lag] > 5e-6} { error "point $tag: lag [dict get $p lag] s" }
+    if {abs([dict get $p offset]) > 0.05} { error "point $tag: offset [dict get $p offset] V" }
+
+    # temperature terms about the point's temperature
+    set t0 [dict get $p temp]
+    foreach what {vref ich} {
+        set xs {}; set ys {}
+        foreach t {0 35 70} {
+            lappend xs [expr {$t - $t0}]
+            lappend ys [need $raw "${what}_at $tag $t"]
+        }
+        lassign [fit_quadratic $xs $ys] a b c
+        if {$a == 0} { error "point $tag: $what fit gives zero at $t0 C" }
+        dict set p ${what}_tc1 [expr {$b / $a}]
+        dict set p ${what}_tc2 [expr {$c / $a}]
+    }
+    return $p
+}
+
+# Writes the block-run deck for POINTS (a list of {vdd temp}) into DIR and returns its path.
+proc ::pdmodel::blocks_deck {dir points header netlist} {
+    variable root
+    set pdk $::env(PDK_ROOT)
+    set ctl [read_text [file join $root benches lib blocks.ctl]]
+    # keep the control file's commands only
+    set body {}
+    set inside 0
+    foreach line [split $ctl \n] {
+        if {[string match ".control*" $line]} { set inside 1; continue }
+        if {[string match ".endc*" $line]} { set inside 0; continue }
+        if {$inside} { lappend body $line }
+    }
+    set deck [list "blocks: block runs for the behavioural model" \
+        ".include $header" ".include $netlist" \
+        ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
+        ".include $root/cells/pd_bgr.spice" ".include $root/benches/lib/blocks.sp" ".control" \
+        "set num_threads=1"]
+    set k 0
+    foreach point $points {
+        lassign $point vdd temp
+        lappend deck "set s_tag = p$k" "set s_vdd = $vdd" "set s_temp = $temp" {*}$body
+        incr k
+    }
+    lappend deck ".endc" ".end"
+    set path [file join $dir blocks_run.sp]
+    write_text $path [join $deck \n]\n
+    return $path
+}
+
+# Block runs: one ngspice session on the corner's netlist for every point of POINTS, a list of
+# {vdd temp}. HEADER and NETLIST default to signoff's for the run. Returns a list of parameter dicts
+# (point_params), in the order of POINTS. The log is DIR/blocks_run.log.
+proc ::pdmodel::block_runs {dir points {header ""} {netlist ""}} {
+    if {$header eq ""} { set header $::env(SIGNOFF_HEADER) }
+    if {$netlist eq ""} { set netlist $::env(SIGNOFF_NETLIST) }
+    if {[llength $points] == 0} { error "block runs: no points" }
+    set deck [blocks_deck $dir $points $header $netlist]
+    set log [file join $dir blocks_run.log]
+    say "block runs at [llength $points] points: $points"
+    set t0 [clock milliseconds]
+    spiceinit $dir
+    if {[catch {exec sh -c "cd '$dir' && exec ngspice -b '$deck'" > $log 2>@1} msg]} {
+        # ngspice returns non-zero after an error; the log tells
+        set text [read_text $log]
+        if {[regexp -line {^.*[Ee]rror.*$} $text line]} { error "block runs failed: $line (see $log)" }
+    }
+    set text [read_text $log]
+    if {[regexp -line {^.*(Error|error:|Fatal).*$} $text line]} { error "block runs failed: $line (see $log)" }
+    set raw [read_raw $text "blocks_raw:"]
+    set out {}
+    for {set k 0} {$k < [llength $points]} {incr k} {
+        set p [point_params $raw p$k]
+        say [format "point p%d (%.3g V, %g C): V_REF %.5f V, I_base %.3f nA, offset %.2f mV, lag %.0f ns" \
+            $k [dict get $p vdd] [dict get $p temp] [dict get $p vref] [expr {1e9 * [dict get $p ich_base]}] \
+            [expr {1e3 * [dict get $p offset]}] [expr {1e9 * [dict get $p lag]}]]
+        lappend out $p
+    }
+    say [format "block runs took %.1f s" [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return $out
+}
+
+# The model's parameters for supply VDD and temperature TEMP from block-run points: those of the point
+# measured there, with the supply terms from a second point at the same temperature if one was run
+# (zero otherwise, so the model then holds only at VDD).
+proc ::pdmodel::model_params {points vdd temp} {
+    set at {}
+    set other {}
+    foreach p $points {
+        if {abs([dict get $p temp] - $temp) > 1e-6} { continue }
+        if {abs([dict get $p vdd] - $vdd) < 1e-6} { set at $p } elseif {$other eq ""} { set other $p }
+    }
+    if {$at eq ""} { error "no block-run point at $vdd V and $temp C" }
+    set m $at
+    foreach name {vref_kvdd ich_kvdd} { dict set m $name 0.0 }
+    if {$other ne ""} {
+        set dv [expr {[dict get $other vdd] - $vdd}]
+        dict set m vref_kvdd [expr {([dict get $other vref] / [dict get $at vref] - 1) / $dv}]
+        set i_at [expr {[dict get $at ich_base] + [dict get $at i_d0] + [dict get $at i_d2] + [dict get $at i_d3]}]
+        set i_other [expr {[dict get $other ich_base] + [dict get $other i_d0] + [dict get $other i_d2] + [dict get $other i_d3]}]
+        dict set m ich_kvdd [expr {($i_other / $i_at - 1) / $dv}]
+    }
+    return $m
+}
+
+# The .model lines of the four blocks for parameter dict M.
+proc ::pdmodel::model_lines {m} {
+    set f {format %.8g}
+    set lines {}
+    lappend lines ".model pd_ref_va pd_ref_model t0=[{*}$f [dict get $m temp]] vdd0=[{*}$f [dict get $m vdd]]\
+vref0=[{*}$f [dict get $m vref]] vref_tc1=[{*}$f [dict get $m vref_tc1]] vref_tc2=[{*}$f [dict get $m vref_tc2]]\
+vref_kvdd=[{*}$f [dict get $m vref_kvdd]] ich_tc1=[{*}$f [dict get $m ich_tc1]] ich_tc2=[{*}$f [dict get $m ich_tc2]]\
+ich_kvdd=[{*}$f [dict get $m ich_kvdd]]"
+    lappend lines ".model pd_ichg_va pd_ichg_model i_base=[{*}$f [dict get $m ich_base]]\
+i_d0=[{*}$f [dict get $m i_d0]] i_d1=[{*}$f [dict get $m i_d1]] i_d2=[{*}$f [dict get $m i_d2]]\
+i_d3=[{*}$f [dict get $m i_d3]] i_d4=[{*}$f [dict get $m i_d4]] rout=[{*}$f [dict get $m rout]] v_hold=0.6"
+    lappend lines ".model pd_cmp_va pd_cmp_model offset=[{*}$f [dict get $m offset]] lag=[{*}$f [dict get $m lag]]"
+    lappend lines ".model pd_sw_va pd_sw_model"
+    return $lines
+}
+
+# Writes the model's deck into DIR for parameters M at temperature TEMP and returns its path.
+proc ::pdmodel::model_deck {dir m temp} {
+    variable root
+    variable blocks
+    # the logic with the project's root written in
+    set cosim [string map [list {$ROOT} $root] [read_text [file join $root benches lib model_logic.spice]]]
+    write_text [file join $dir model_logic.spice] $cosim
+    set deck [list "model: conversions on the behavioural model" ".param vdd=[dict get $m vdd]" ".temp $temp" \
+        ".options xtrtol=7" ".include [file join $dir model_logic.spice]" \
+        ".include $root/benches/lib/model_circuit.spice" {*}[model_lines $m] ".control"]
+    foreach b $blocks {
+        set osdi [file join $root build model $b.osdi]
+        if {![file exists $osdi]} { error "model: $osdi is missing (make model)" }
+        lappend deck "pre_osdi $osdi"
+    }
+    lappend deck ".endc" ".end"
+    set path [file join $dir model_run.sp]
+    write_text $path [join $deck \n]\n
+    return $path
+}
+
+# A model session: ngspice through a pipe, so that the caller can choose each conversion from the
+# counts before it (a binary search of the code) in Tcl, where the search is tested. Returns a handle
+# for convert and session_close.
+proc ::pdmodel::session_open {dir m {temp ""}} {
+    if {$temp eq ""} { set temp [dict get $m temp] }
+    set deck [model_deck $dir $m $temp]
+    set log [open [file join $dir model_run.log] w]
+    spiceinit $dir
+    set pipe [open |[list sh -c "cd '$dir' && exec stdbuf -oL ngspice -p" 2>@1] r+]
+    fconfigure $pipe -buffering line
+    set s [dict create pipe $pipe log $log vdd [dict get $m vdd] t_now 0 n 0 started 0]
+    send $s "source $deck"
+    send $s "set num_threads=1"
+    send $s "save v(x) v(cmp) v(done) v(s1) v(s4) v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)"
+    return $s
+}
+
+# Sends COMMANDS (a list, or one line) and returns ngspice's output up to a marker.
+proc ::pdmodel::send {s commands} {
+    set pipe [dict get $s pipe]
+    set log [dict get $s log]
+    foreach c [split $commands \n] { puts $pipe $c; puts $log "> $c" }
+    puts $pipe "echo PDMODEL_MARK"
+    flush $pipe
+    set out {}
+    while {1} {
+        if {[gets $pipe line] < 0} { error "model: ngspice ended (see model_run.log)" }
+        puts $log $line
+        if {[string match "*PDMODEL_MARK*" $line] && ![string match "*echo PDMODEL_MARK*" $line]} { break }
+        if {[regexp {^\s*[Ee]rror|^\s*Fatal|[Ee]rror:} $line]} { error "model: ngspice: $line" }
+        append out $line \n
+    }
+    flush $log
+    return $out
+}
+
+# One conversion: CONV is a dict of crh, cp1, cp2 (F), code (five bits, D4 first) and vdd (V). The
+# sensor, the trim pins and the supplies change while DONE holds X and Y at 0 V, then START pulses.
+# Returns the session's new handle and a dict of count (COUNT pins), interval (s, S1 closing in MEAS to
+# the comparator's rise), seconds (the conversion's run time).
+proc ::pdmodel::convert {s conv} {
+    variable step
+    set t0 [clock milliseconds]
+    foreach key {crh cp1 cp2 code vdd} { need $conv $key }
+    set code [dict get $conv code]
+    if {![regexp {^[01]{5}$} $code]} { error "model: code '$code' is not five bits" }
+    set vdd [dict get $conv vdd]
+    if {$vdd < 1.0 || $vdd > 2.5} { error "model: supply $vdd V" }
+    set cmds {}
+    # the first conversion starts after READY
+    if {![dict get $s started]} {
+        lappend cmds "stop when time > 154u" "tran $step 1 0 $step uic" "delete all"
+        dict set s started 1
+    }
+    lappend cmds "alter vdda dc = $vdd" "alter vddd dc = $vdd"
+    foreach bit [split $code ""] k {4 3 2 1 0} {
+        lappend cmds "alter vd$k dc = [expr {$bit ? $vdd : 0}]"
+    }
+    lappend cmds "alter crh = [dict get $conv crh]" "alter cp1 = [dict get $conv cp1]" "alter cp2 = [dict get $conv cp2]"
+    lappend cmds "let t_st = time\[length(time)-1\] + 1u" \
+        "alter @vstart\[pulse\] = \[ 0 $vdd \$&t_st 2n 2n 1u 1 \]" \
+        "let t_low = t_st + 3u" "stop when time > t_low" "resume" "delete all" \
+        "stop when v(done) > [expr {$vdd / 2}]" "resume" "delete all" \
+        "let t_end = time\[length(time)-1\] + 200n" "stop when time > t_end" "resume" "delete all"
+    # measure
+    set vh [expr {$vdd / 2}]
+    lappend cmds "let t_el = -99" "meas tran t_el when v(s4)=$vh rise=1 td=\$&t_st" \
+        "let t_ms = -99" "meas tran t_ms when v(s1)=$vh rise=1 td=\$&t_el" \
+        "let t_cr = -99" "meas tran t_cr when v(cmp)=$vh rise=1 td=\$&t_ms" \
+        "let t_dn = -99" "meas tran t_dn when v(done)=$vh rise=1 td=\$&t_st" \
+        "echo \"pdmodel_raw: t_start = \$&t_st\"" "echo \"pdmodel_raw: t_meas_start = \$&t_ms\"" \
+        "echo \"pdmodel_raw: t_cmp_rise = \$&t_cr\"" "echo \"pdmodel_raw: t_done = \$&t_dn\""
+    foreach b {11 10 9 8 7 6 5 4 3 2 1 0} {
+        lappend cmds "let cb = v(c$b)\[length(time)-1\]" "echo \"pdmodel_raw: bit $b = \$&cb\""
+    }
+    set raw [read_raw [send $s [join $cmds \n]] "pdmodel_raw:"]
+    set count 0
+    foreach b {11 10 9 8 7 6 5 4 3 2 1 0} {
+        set v [need $raw "bit $b"]
+        if {$v > 0.8 * $vdd} { set bit 1 } elseif {$v < 0.2 * $vdd} { set bit 0 } else {
+            error "model: COUNT bit $b at $v V"
+        }
+        set count [expr {2 * $count + $bit}]
+    }
+    set interval [expr {[need $raw t_cmp_rise] - [need $raw t_meas_start]}]
+    if {$interval <= 0} { error "model: interval $interval s" }
+    if {[need $raw t_done] <= [need $raw t_start]} { error "model: DONE did not follow START" }
+    dict incr s n
+    set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return [list $s [dict create count $count interval $interval seconds $seconds]]
+}
+
+proc ::pdmodel::session_close {s} {
+    set pipe [dict get $s pipe]
+    catch { puts $pipe "quit"; flush $pipe }
+    catch { close $pipe }
+    close [dict get $s log]
+}
+
+# One session of model conversions: CONVS is a list of conversion dicts (convert). Returns a list of
+# result dicts in the same order.
+proc ::pdmodel::conversions {dir m convs {temp ""}} {
+    set s [session_open $dir $m $temp]
+    set out {}
+    try {
+        foreach conv $convs {
+            lassign [convert $s $conv] s result
+            say [format "model conversion %d (code %s, %.3g V, C_RH %.4g pF): COUNT %d, interval %.4f counts, %.1f s" \
+                [dict get $s n] [dict get $conv code] [dict get $conv vdd] [expr {1e12 * [dict get $conv crh]}] \
+                [dict get $result count] [interval_counts [dict get $result interval]] [dict get $result seconds]]
+            lappend out $result
+        }
+    } finally {
+        session_close $s
+    }
+    return $out
+}
+
+# An interval in seconds as periods of the carrier.
+proc ::pdmodel::interval_counts {seconds} {
+    variable f_carrier
+    return [expr {$seconds * $f_carrier}]
+}

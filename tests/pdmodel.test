@@ -1,0 +1,66 @@
+# Behavioural model library tests
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts pdmodel.tcl]
+set case [file join $here cases model_blocks_raw.log]
+puts "pdmodel.test: block-run parameters, fit, model lines"
+
+proc case_raw {} {
+    ::pdmodel::read_raw [::pdmodel::read_text $::case] "blocks_raw:"
+}
+
+test fit-1 {a quadratic through exact points comes back} -body {
+    set xs {-27 8 43}
+    set ys [lmap x $xs { expr {0.9 + 2e-5 * $x - 3e-7 * $x * $x} }]
+    lmap v [::pdmodel::fit_quadratic $xs $ys] { format %.3g $v }
+} -result {0.9 2e-05 -3e-07}
+
+test fit-2 {a quadratic needs three points} -body {
+    ::pdmodel::fit_quadratic {0 1} {1 2}
+} -returnCodes error -match glob -result {*at least three*}
+
+test raw-1 {a garbled line fails} -body {
+    ::pdmodel::read_raw "blocks_raw: vref p0 = 0.9V" "blocks_raw:"
+} -returnCodes error -match glob -result {*unparsed*}
+
+test raw-2 {a value left at -99 fails} -body {
+    ::pdmodel::read_raw "blocks_raw: lag p0 = -99" "blocks_raw:"
+} -returnCodes error -match glob -result {*not measured*}
+
+test point-1 {the tt point: currents, offset, lag and temperature terms} -body {
+    set p [::pdmodel::point_params [case_raw] p0]
+    list [format %.3f [expr {1e9 * [dict get $p ich_base]}]] [format %.4f [expr {1e9 * [dict get $p i_d4]}]] \
+        [format %.2f [expr {1e3 * [dict get $p offset]}]] [format %.0f [expr {1e9 * [dict get $p lag]}]] \
+        [expr {[dict get $p ich_tc1] < 0}] [expr {[dict get $p vref_tc2] < 0}]
+} -result {72.531 31.3294 -1.15 316 1 1}
+
+test point-2 {swapped groups 3 and 4 stay swapped in the weights} -body {
+    set p [::pdmodel::point_params [case_raw] p1]
+    expr {[dict get $p i_d3] > [dict get $p i_d4]}
+} -result 1
+
+test point-3 {a missing value fails} -body {
+    ::pdmodel::point_params [::pdmodel::read_raw "blocks_raw: vdd p0 = 1.8" "blocks_raw:"] p0
+} -returnCodes error -match glob -result {*missing value*}
+
+test params-1 {supply terms from the other point, in both orders} -body {
+    set raw [case_raw]
+    set a [::pdmodel::point_params $raw p0]
+    set b [::pdmodel::point_params $raw p1]
+    set m1 [::pdmodel::model_params [list $a $b] 1.8 27]
+    set m2 [::pdmodel::model_params [list $b $a] 1.8 27]
+    list [format %.4f [dict get $m1 vref_kvdd]] [format %.4f [dict get $m2 vref_kvdd]] [dict get $m1 vdd]
+} -result {0.0555 0.0555 1.8}
+
+test params-2 {no point at the asked supply fails} -body {
+    ::pdmodel::model_params [list [::pdmodel::point_params [case_raw] p0]] 1.62 27
+} -returnCodes error -match glob -result {*no block-run point*}
+
+test lines-1 {the model lines carry the measured weights} -body {
+    set m [::pdmodel::model_params [list [::pdmodel::point_params [case_raw] p0]] 1.8 27]
+    set l [lindex [::pdmodel::model_lines $m] 1]
+    regexp {i_d3=1.56647e-08 i_d4=3.13294e-08} $l
+} -result 1
+
+cleanupTests

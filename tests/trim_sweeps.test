@@ -1,0 +1,109 @@
+# Model sweep table tests
+package require tcltest 2.5
+namespace import ::tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts sweeps.tcl]
+set cases [file join $here cases]
+
+# Points the tables' output at a scratch folder
+proc scratch {} {
+    set dir [makeDirectory sweeps_out]
+    file delete -force {*}[glob -nocomplain -directory $dir *]
+    set ::sweeps::root $dir
+    return $dir
+}
+
+proc text_of {path} {
+    set fh [open $path r]; set t [read $fh]; close $fh; return $t
+}
+
+test line-1 {deviation from the line through the end points} -body {
+    lmap d [::sweeps::line_deviation {0 50 100} {2600 2654 2700}] { format %.2f $d }
+} -result {0.00 4.00 0.00}
+
+test line-2 {a falling line and a bow below it} -body {
+    lmap d [::sweeps::line_deviation {0 25 50 100} {2700 2670 2645 2600}] { format %.2f $d }
+} -result {0.00 -5.00 -5.00 0.00}
+
+test line-3 {too few points, or unequal lists, fail} -body {
+    list [catch {::sweeps::line_deviation {0 100} {1 2}}] [catch {::sweeps::line_deviation {0 50 100} {1 2}}]
+} -result {1 1}
+
+test stats-1 {worst, mean and sample sigma} -body {
+    set s [::sweeps::stats {0.5 -1.2 0.9}]
+    list [dict get $s worst] [format %.4f [dict get $s mean]] [format %.4f [dict get $s sigma]] [dict get $s n]
+} -result {-1.2 0.0667 1.1150 3}
+
+test stats-2 {the worst in both orders} -body {
+    list [dict get [::sweeps::stats {1.4 -0.3}] worst] [dict get [::sweeps::stats {-0.3 1.4}] worst]
+} -result {1.4 1.4}
+
+test stats-3 {a garbled value fails, and so does an empty list} -body {
+    list [catch {::sweeps::stats {0.5 x}} msg] $msg [catch {::sweeps::stats {}}]
+} -result {1 {stats: 'x' is not a number} 1}
+
+test stats-4 {one value has no sigma} -body {
+    dict get [::sweeps::stats {0.7}] sigma
+} -result {}
+
+test read-1 {a row cut short fails} -body {
+    ::sweeps::read_table [file join $cases trim_garbled trim_error.txt] "sample c0_factor code count error_pct"
+} -returnCodes error -match glob -result {*line 5: 4 fields, 5 expected}
+
+test read-2 {a wrong header fails} -body {
+    ::sweeps::read_table [file join $cases trim_runs tt_1 trim_error.txt] "sample c0_factor error_pct"
+} -returnCodes error -match glob -result {*header*}
+
+test read-3 {a missing file fails} -body {
+    ::sweeps::read_table [file join $cases trim_runs nothing.txt] "a b"
+} -returnCodes error -match glob -result {missing data file *}
+
+test trim-1 {trim table: worst, mean and sigma a corner over samples and C0} -setup { set out [scratch] } -body {
+    ::sweeps::table_trim [file join $cases trim_runs] "make trim-sweep"
+    set md [text_of [file join $out doc trim.md]]
+    list [regexp {\| tt \| 2 \| all \| -1.203 \| -0.031 \| 0.714 \|} $md] \
+        [regexp {\| ff_hot \| 1 \| 0.85 \| -2.256 \|} $md] [regexp {\| ss_cold \| 1 \| all \| \+1.504 \| \+0.188 \| 1.174 \|} $md] [regexp {\| ss_cold \| 1 \| 1.00 \| -0.752 \| -0.752 \| n/a \|} $md] \
+        [regexp -nocase {made by `make trim-sweep` at commit} $md]
+} -result {1 1 1 1 1}
+
+test trim-2 {trim plot file: a header and one row a sample and C0} -setup { set out [scratch] } -body {
+    ::sweeps::table_trim [file join $cases trim_runs] "make trim-sweep"
+    set lines [split [string trim [text_of [file join $out build plots trim_error.txt]]] \n]
+    list [lindex $lines 1] [llength $lines] [lindex $lines 2]
+} -result {{sample c0_factor error_pct} 14 {1 0.85 0.1128}}
+
+test trim-3 {a garbled bench file stops the table} -setup { set out [scratch] } -body {
+    ::sweeps::table_trim [file join $cases trim_garbled] "make trim-sweep"
+} -returnCodes error -match glob -result {*5 expected}
+
+test transfer-1 {transfer files: deviation from the end-point line, both codes} -setup { set out [scratch] } -body {
+    ::sweeps::table_transfer [file join $cases trim_transfer] "make transfer"
+    set trimmed [split [string trim [text_of [file join $out build plots transfer.txt]]] \n]
+    set default [split [string trim [text_of [file join $out build plots transfer_default.txt]]] \n]
+    list [lindex $trimmed 3] [lindex $trimmed 9] [lindex $default 9] [lindex $default end]
+} -result {{rh count deviation} {50 2624 1.50} {50 2654 1.50} {100 2705 0.00}}
+
+test transfer-2 {transfer table names the trimmed code and the span} -setup { set out [scratch] } -body {
+    ::sweeps::table_transfer [file join $cases trim_transfer] "make transfer"
+    set md [text_of [file join $out doc transfer.md]]
+    list [regexp {Count, 01110} $md] [regexp {105 counts with code 01101 and 105 counts with code 01110} $md]
+} -result {1 1}
+
+test temperature-1 {temperature table: drift over the count at 27 C, each corner} -setup { set out [scratch] } -body {
+    ::sweeps::table_temperature [file join $cases trim_temp] "make temperature"
+    set md [text_of [file join $out doc temperature.md]]
+    list [regexp {\| tt \| 01101 \| 3.496 \|} $md] [regexp {\| ss_cold \| 01100 \| 0.000 \|} $md] \
+        [regexp {\| ff_hot \| 01100 \| 2.256 \|} $md] [regexp {\| 27 \| 2660 \| 0.000 \| 2650 \|} $md]
+} -result {1 1 1 1}
+
+test temperature-2 {temperature plot file: typical alone, temperature and count} -setup { set out [scratch] } -body {
+    ::sweeps::table_temperature [file join $cases trim_temp] "make temperature"
+    set lines [split [string trim [text_of [file join $out build plots count_temp.txt]]] \n]
+    list [lindex $lines 2] [lindex $lines 3] [llength $lines]
+} -result {{temp_c count} {0 2696} 6}
+
+test temperature-3 {a missing corner stops the table} -setup { set out [scratch] } -body {
+    ::sweeps::table_temperature [file join $cases trim_temp tt] "make temperature"
+} -returnCodes error -match glob -result {no temperature sweep at ss_cold*}
+
+cleanupTests

@@ -160,3 +160,46 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     that no current in the circuit can make. The same deck with the default solver charged X from 0.40 V
     to 0.475 V by 490 us; with KLU and gear integration X fell to 0.365 V. Fix: conv and split_sweep
     drop KLU.
+
+## Behavioural model and trim
+
+40. **The model's block runs took 332 to 361 s** (the model bench at tt): a `dc` sweep of the comparator's
+    input across V_REF fell back to gmin stepping at every one of its 201 points on the extracted core,
+    about 1.7 s a point. Fix: the offset and the lag come from two short ramps from 20 mV below V_REF, at
+    2.57 and 5.85 mV/us; the input at the output's crossing is V_REF + offset + slope x lag. The block
+    runs take 26 to 30 s a supply; the `dc` over the trim groups still falls back to gmin stepping at each
+    of its points (about 19 s of that), and neither itl2 = 200 nor gminsteps = 0 cured it (the latter
+    landed one point at V_REF = 1.556 V).
+41. **A `dc temp` sweep of the block runs returned V_REF = 1.75 V.** Fix: separate operating points at 0,
+    35 and 70 C, with a quadratic through them.
+42. **Measured values were lost between analyses** in the block runs: vectors made by `let` belong to the
+    plot of the analysis before, so the lag's `meas` failed once a new analysis ran. Fix: the values are
+    kept in `set` variables.
+43. **A model conversion took 23 to 25 s** (the model bench at tt): the carrier's edges, and then every
+    toggle of COUNT through the output bridges, set analog breakpoints. A sine carrier with a 10 ns step
+    brought it to about 12 s with the wait for READY. Fix: the model's logic wrapper (pd_logic_model)
+    runs the same compiled logic with a digital clock inside it and latches COUNT while DONE is high;
+    6.7 s with the wait for READY (`signoff sim signoff/pitch_dew.toml model_count --corner tt`, count
+    2714 as before within one count). Steps of 30 and 60 ns were faster still (2.0 to 2.9 s, the same
+    count), but the Icarus shim then reported time running backwards at the comparator's crossings, so
+    the step stays at 10 ns.
+
+## Noise
+
+44. **The count's noise is over the plan's budget at every corner** (`make noise`, an estimate from
+    .noise): 1.49 counts rms at tt (comparator 0.74, reference 1.29), 1.58 at ss_cold and 1.42 at ff_hot,
+    against about 0.1 and 0.35. Above 1/(2T) the amplifier's NMOS devices (mostly 1/f) and the core's pnp
+    reach V_REF at about 7.7 times the amplifier's input noise, and the comparator's lvt followers, their
+    bias and the W=1 L=20 loads dominate its input noise over its 0.75 MHz noise bandwidth. Below 1/(2T)
+    the charge source's NMOS turnaround and PMOS units add through the charge current. Not fixed: the
+    remedies are a narrower comparator (its lag budget is 2 us against 0.3 us now), larger loads and
+    followers, a harder V_REF filter than 10 pF on 0.9 MOhm, and more area in the amplifier's NMOS and
+    the turnaround; each moves a drawn or signed-off block. The aim stands in signoff/pending.
+45. **The noise bench's first trip-point search took 9 min 16 s at tt**: a `dc` sweep restarted gmin
+    stepping at every point on the extracted core. Fix: 15 halvings by `op`; the bench takes 34 s.
+
+## Logic flow
+
+46. **The stock flow stopped in clock-tree synthesis** (RSZ-0060, the most buffers reached after 101
+    hold buffers) with 0.5 ns of clock uncertainty for hold as well as setup, and a 0.1 ns hold margin.
+    Fix: 0.05 ns for the hold uncertainty and margin; setup keeps 0.5 ns.
