@@ -66,8 +66,10 @@ noise: all
 	@test "$$(grep -c 'count_noise_rms=' build/noise.log)" = 3 || { echo "noise: a corner printed no count_noise_rms"; exit 1; }
 
 # Datasheet plots into doc/plots/ from the files that recorded runs leave: bgr_tc and bgr_loop at
-# tt,ss_cold,ff_hot in build/signoff/, the others in build/plots/ (add them to PLOTS once recorded).
-PLOTS ?= vref_temp loop_gain
+# tt,ss_cold,ff_hot in build/signoff/, the others in build/plots/ (make transfer, make temperature,
+# make trim-sweep). The conversion's waveforms come from the model bench's run folder, passed as
+# PLOTS=conversion=PATH/transistor_wave.txt.
+PLOTS ?= vref_temp loop_gain transfer trim_error count_temp
 plots:
 	$(TCLSH) scripts/plots.tcl $(PLOTS)
 

@@ -295,3 +295,65 @@ Drawing the core and the amplifier
        0.40 V to 0.475 V by 490 us (a transient of the front end alone, without the logic, charged it
        at 2.8 mV/us with KLU).
      - conv at ff_hot, CI; design failure 39.
+
+The model, the trim, the noise and the logic's flow
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - M1
+     - A second block-run point in one ngspice session (1.62 V after 1.8 V at ss, or 0 to 60 °C after
+       27 °C at tt) started from the first one's solution and landed at V_REF = 1.55 to 1.73 V; the same
+       point alone gives 0.901 V.
+     - high
+     - Each point runs in a session of its own on the same netlist and seed, so all points of a sample
+       see one mismatch draw. The state is a DC solution that the running reference does not reach: after
+       steps of its supply to 1.62 V, to 1.98 V and back, V_REF stays within 0.03% at every corner.
+     - trim and model_temp, CI; bgr_step at tt, ss_cold and ff_hot, sim (outside CI).
+   * - M2
+     - A model conversion took 23 to 25 s, so a trim run of 21 conversions took up to 520 s and the
+       trim row with its planted fault would not fit CI.
+     - high
+     - The model's logic wrapper clocks the logic digitally and latches COUNT while DONE is high, and the
+       comparator's decision is 1 mV wide, so a 30 ns step serves: about 1.8 s a conversion, the count
+       within one of the 10 ns step's.
+     - model_count at tt, sim; trim, CI; design failure 43.
+   * - M3
+     - With a 30 or 60 ns step and a decision 0.1 mV wide, the Icarus shim behind d_cosim reported time
+       running backwards at the comparator's crossings.
+     - medium
+     - The decision is 1 mV wide; nine conversions (C_RH of 0.85, 1.00 and 1.15 times nominal at 1.62,
+       1.8 and 1.98 V) showed no such report. The model's session fails on any ngspice error line.
+     - trim, CI (every conversion of every sample).
+   * - M4
+     - Trim groups 3 and 4 swapped in the charge source.
+     - high
+     - The block runs measure each group's current, so the model carries the swap; the binary search
+       then cannot reach more than 15 trim units, and misses where a sample, corner or C0 needs more.
+     - fault_trim_bits, CI.
+   * - M5
+     - The count's noise, estimated from .noise, is 1.4 to 1.6 counts rms against the plan's 0.45.
+     - medium
+     - None yet: the remedies (a narrower comparator, larger followers and loads, a harder V_REF filter,
+       more area in the amplifier's NMOS) move drawn and signed-off blocks. The datasheet states the
+       figure; no row reads it.
+     - make noise; design failure 44; signoff/pending.
+   * - M6
+     - The trimmed count drifts 3.5% over 0 to 70 °C at tt, against the 1% stretch row.
+     - low
+     - None in this design: R_out's +514 ppm/K reaches the count. A trim of the PTAT-to-CTAT ratio is
+       planned.
+     - model_temp, CI; signoff/pending.
+   * - M7
+     - With 0.5 ns of clock uncertainty and a 0.1 ns margin for hold, the stock flow stopped in
+       clock-tree synthesis after 101 hold buffers.
+     - low
+     - Hold uses 0.05 ns of uncertainty and margin; setup keeps 0.5 ns.
+     - flow, CI; design failure 46.

@@ -44,6 +44,16 @@ proc ::plots::read_table {path columns} {
         if {$line eq ""} continue
         if {[string index $line 0] eq "#"} {
             if {[regexp {^#\s*run:\s*(.+)$} $line -> text]} { set run [string trim $text] }
+
+            # take a commented line of the column names as the header
+            set names [string trimleft $line "# "]
+            if {$header eq "" && [llength $names] == [llength $columns]} {
+                set match 1
+                foreach name $names expected $columns {
+                    if {[string tolower $name] ni [split [string tolower $expected] |]} { set match 0 }
+                }
+                if {$match} { set header $names }
+            }
             continue
         }
 
@@ -205,7 +215,7 @@ proc ::plots::trim_error {table out run files} {
     append script "set cblabel 'C0 factor'\nset palette defined (0 '#1f5fa8', 1 '#2a9d3a', 2 '#c0392b')\n"
     append script "set yrange \[-2:2\]\nset offsets 0.5,0.5,0,0\nset format x '%.0f'\nset key top right\n"
     append script [datablock trim $table]
-    append script "plot \$trim using 1:3:2 with points pt 7 ps 0.7 palette notitle, "
+    append script "plot \$trim using 1:5:2 with points pt 7 ps 0.7 palette notitle, "
     append script "1.5 with lines dt 2 lc rgb 'black' title 'limit', -1.5 with lines dt 2 lc rgb 'black' notitle\n"
     render $script $out
 }
@@ -228,7 +238,7 @@ proc ::plots::conversion {table out run files} {
     append script "set grid\nset lmargin 10\nset rmargin 3\n" [datablock wave $table]
 
     # analog nodes
-    append script "set size 1,0.48\nset origin 0,0.47\nset ylabel 'V'\nset format x ''\nset key top left horizontal\n"
+    append script "set size 1,0.48\nset origin 0,0.47\nset ylabel 'V'\nset format x ''\nset key bottom right vertical\n"
     append script "set offsets 0,0,graph 0.1,graph 0.05\n"
     append script "plot \$wave using (\$1*1e6):2 with lines lw 1.5 lc rgb '#1f5fa8' title 'X', "
     append script "\$wave using (\$1*1e6):3 with lines lw 1.5 lc rgb '#2a9d3a' title 'Y', "
@@ -259,8 +269,8 @@ proc ::plots::columns {name} {
         vref_temp  {temp_c vref_v}
         loop_gain  {frequency loop_gain_db loop_phase_deg}
         transfer   {rh count deviation}
-        trim_error {sample c0_factor error_pct}
-        count_temp {temp_c count|error_pct}
+        trim_error {sample c0_factor code count error_pct}
+        count_temp {temp_c count error_pct}
         conversion {time x y vref cmp s1 s4 done}
     } $name]
 }

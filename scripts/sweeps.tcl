@@ -276,7 +276,7 @@ build/count_temp_corners.txt."
 proc ::sweeps::table_trim {run_folder command} {
     variable corners
     set files [bench_files $run_folder trim_error.txt]
-    set plot [list "# run: $command, model, every corner" "sample c0_factor error_pct"]
+    set plot [list "# run: $command, model, every corner" "sample c0_factor code count error_pct"]
     set all [list "# run: $command, model" "# corner: 0 tt, 1 ss_cold, 2 ff_hot" \
         "corner sample c0_factor code count error_pct"]
     set md [list "# Production trim on the model" "" \
@@ -295,7 +295,7 @@ gives the count's error from 2660 over the fixed-seed mismatch samples and C0 of
             incr samples
             foreach row [read_table $path "sample c0_factor code count error_pct"] {
                 lassign $row sample factor code count error
-                lappend plot [format "%d %.2f %.4f" $sample $factor $error]
+                lappend plot [format "%d %.2f %d %d %.4f" $sample $factor $code $count $error]
                 lappend all [format "%d %d %.2f %d %d %.4f" $index $sample $factor $code $count $error]
                 dict lappend by_factor [format %.2f $factor] $error
                 dict lappend by_factor all $error

@@ -33,8 +33,8 @@ test read-2 {the run named in the file is its source} -body {
 } -result {test input, a straight line of 1.05 counts per %RH with a small bow}
 
 test read-3 {without a run line the file is the source} -body {
-    ::plots::source_of [::plots::read_table [case count_temp] {temp_c count|error_pct}] [case count_temp]
-} -result [case count_temp]
+    ::plots::source_of [::plots::read_table [case alternative] {temp_c count|error_pct}] [case alternative]
+} -result [case alternative]
 
 test read-4 {a missing file fails} -body {
     ::plots::read_table [file join $cases plot_none.txt] {rh count deviation}
@@ -65,12 +65,16 @@ test read-10 {the wrong number of columns fails} -body {
 } -returnCodes error -match glob -result {*header has 3 columns, 2 expected*}
 
 test read-11 {either name of an alternative column is taken} -body {
-    list [lindex [dict get [::plots::read_table [case count_temp] {temp_c count|error_pct}] header] 1] \
-        [catch {::plots::read_table [case count_temp] {temp_c count}}]
+    list [lindex [dict get [::plots::read_table [case alternative] {temp_c count|error_pct}] header] 1] \
+        [catch {::plots::read_table [case alternative] {temp_c count}}]
 } -result {error_pct 1}
 
+test read-12 {column names in a comment line serve as the header} -body {
+    dict get [::plots::read_table [case commented_header] {time x y vref cmp s1 s4 done}] header
+} -result {time x y vref cmp s1 s4 done}
+
 test block-1 {a data block holds the rows in order} -body {
-    ::plots::datablock d [::plots::read_table [case count_temp] {temp_c count|error_pct}]
+    ::plots::datablock d [::plots::read_table [case alternative] {temp_c count|error_pct}]
 } -result "\$d << EOD\n0 -1.8\n35 0\n70 1.8\nEOD\n"
 
 puts "plots.test: pictures"

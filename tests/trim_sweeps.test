@@ -70,7 +70,7 @@ test trim-2 {trim plot file: a header and one row a sample and C0} -setup { set 
     ::sweeps::table_trim [file join $cases trim_runs] "make trim-sweep"
     set lines [split [string trim [text_of [file join $out build plots trim_error.txt]]] \n]
     list [lindex $lines 1] [llength $lines] [lindex $lines 2]
-} -result {{sample c0_factor error_pct} 14 {1 0.85 0.1128}}
+} -result {{sample c0_factor code count error_pct} 14 {1 0.85 6 2663 0.1128}}
 
 test trim-3 {a garbled bench file stops the table} -setup { set out [scratch] } -body {
     ::sweeps::table_trim [file join $cases trim_garbled] "make trim-sweep"

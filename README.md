@@ -9,9 +9,11 @@ the gain. At 30% RH it gives 2660 counts after trim; the 12-bit COUNT saturates 
 
 The bandgap core and its error amplifier are drawn (layout/, Magic Tcl on the kit's device generators),
 extracted and signed off; every bench simulates their extracted netlists. The charge source, the
-comparator, the switches and the logic are schematic. doc/datasheet.md is the user guide (a draft until
-the behavioural model lands), doc/design_review.rst the review table and doc/failures.md the design
-failures met. The specification, its locked rows and the plan are the project's shared documents.
+comparator and the switches are schematic. The logic goes through the kit's stock OpenROAD flow. A
+Verilog-A behavioural model (model/), whose parameters come from block runs of the transistors, runs the
+production trim and the sweeps. doc/datasheet.md is the user guide, doc/design_review.rst the review
+table and doc/failures.md the design failures met. The specification, its locked rows and the plan are
+the project's shared documents.
 
 ## Block diagram
 
@@ -44,8 +46,9 @@ COUNT[11:0], DONE, ERR, READY. The datasheet describes each pin, the sequence an
 
 Every figure says whether it comes from the schematic or the extracted layout (the core and the amplifier
 are extracted in every configuration; "extracted" below means those two, with the other blocks as
-schematic). *CI* is the sign-off of commit b3bb973 in .ci/run; *sim* is `signoff sim
-signoff/pitch_dew.toml BENCH --corner C` from the project's root after `make all`.
+schematic; "model" is the behavioural model). *CI* is the sign-off of commit f7b5909 in .ci/run on a
+clean clone; *sim* is `signoff sim signoff/pitch_dew.toml BENCH --corner C` from the project's root
+after `make all`.
 
 | row (limit) | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
@@ -66,7 +69,14 @@ signoff/pitch_dew.toml BENCH --corner C` from the project's root after `make all
 | comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 534 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, datasheet) |
 | logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (64 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
 | pd_bgr_core and pd_bgr_ea drawn: DRC, LVS, their row at every corner, planted fault | SIGNOFF PASS each | | | extracted; CI (pd_bgr_core.toml, pd_bgr_ea.toml) |
-| trim, model_agree, trim_drift, flow rows | not built | | | signoff/pending |
+| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.26% (2714 against 2721) | 0.23% (3002 against 3009) | 0.25% (2408 against 2414) | model and extracted; CI (model bench) |
+| trim: count after the production trim, worst of 30 samples and C0 of 0.85, 1.00 and 1.15 (±1.5%) | +1.09% | +1.05% | −1.28% | model; CI (doc/trim.md) |
+| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 3.53%, unmet | | | model; CI (doc/temperature.md for every corner) |
+| flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 51.06 ns; 0.102 ns | | | stock OpenROAD flow; CI |
+| flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
+| gates_bench, gates_reset, routed_gates_bench, routed_gates_reset (project's rows): the logic bench on the synthesised and the routed netlist (0 failed checks, 0 unknown outputs) | 0, 0; 0, 0 | | | Icarus with the kit's functional cell models; CI |
+| energy of one conversion, START to DONE, both supplies | 10.2 nJ | 8.9 nJ | 12.2 nJ | extracted; CI (model bench) |
+| count noise, an estimate from .noise (no row) | 1.49 | 1.58 | 1.42 counts rms | extracted; `make noise` |
 
 The block benches (ichg, cmp, sw) and the figures at the four crossings of the supply, temperature and
 process ranges are tabled in the datasheet, section "Operating conditions".
@@ -75,16 +85,23 @@ process ranges are tabled in the datasheet, section "Operating conditions".
 
 | run | wall time | source |
 |---|---|---|
-| signoff run signoff/pd_bgr_core.toml | 38 s | CI |
-| signoff run signoff/pd_bgr_ea.toml | 33 s | CI |
-| signoff run signoff/pitch_dew.toml | 79.7 min | CI; set by conv, three whole-circuit conversions at each corner in parallel |
-| .ci/run, whole | 79.7 min | CI, on 8 cores |
-| conv, three conversions and the 151 µs wait for READY, each corner on one thread | tt 77.1, ss_cold 78.7, ff_hot 62.7 min | CI, the three corners side by side |
+| signoff run signoff/pd_bgr_core.toml | 32 s | CI |
+| signoff run signoff/pd_bgr_ea.toml | 32 s | CI |
+| signoff run signoff/pitch_dew.toml | over 96 min, unfinished when this was written | CI; set by conv, three whole-circuit conversions at each corner side by side, and then the planted faults, which start once every bench has ended |
+| .ci/run, whole | over 96 min, unfinished when this was written (79.7 min on commit b3bb973) | CI, on 8 cores |
+| conv, three conversions and the 151 µs wait for READY, each corner on one thread | ff_hot 83.6 min, ss_cold about 95 min, tt over 95 min (77.1, 78.7 and 62.7 min alone on b3bb973) | CI, beside the model bench and the trim |
+| model bench: block runs, one model conversion, one whole-circuit conversion on transistors | tt 43.0, ss_cold 42.7, ff_hot 37.4 min | CI, the three corners side by side |
+| one model conversion with the wait for READY, one thread | 1.9 to 2.1 s | CI (model bench) |
+| trim, one corner and sample: block runs at two supplies and 17 to 22 model conversions | 47.5 to 130.9 s, 87 s on average | CI, 90 runs |
+| flow bench: the stock flow and the gate-level benches | 2.1 min (the flow 1.6 min on two cores) | CI |
 
 A whole-circuit conversion takes about 23 minutes on one ngspice thread, against the 5 minutes aimed at:
 the carrier's edges set about 34 time points a cycle, and the extracted core (303 resistor units and
 1,562 coupling capacitors) makes each point dearer. KLU was about a fifth faster but solved MEAS wrongly at
-ff_hot (design failure 39), and device bypass corrupts the operating point; both were dropped. The aims stand in signoff/pending.
+ff_hot (design failure 39), and device bypass corrupts the operating point; both were dropped. A model
+conversion takes about 2 s, against the 10 s aimed at. A trim run misses its 30 s aim: the block runs'
+sweep of the trim groups falls back to gmin stepping at each point on the extracted core. The unmet aims
+stand in signoff/pending.
 
 ## Commands
 
@@ -98,8 +115,18 @@ ff_hot (design failure 39), and device bypass corrupts the operating point; both
     make vref-shares   # each device group's share of the V_REF spread (outside CI)
     make sweep-split   # conversions at uneven splits of the parasitics at every corner (outside CI);
                        # writes doc/split_sweep.md, failures too
+    make model         # the Verilog-A model compiled by OpenVAF into build/model/ (part of make all)
+    make model-count   # block runs and one model conversion at every corner, no transistors
+    make transfer      # the model's count over 0 to 100% RH at tt; writes doc/transfer.md
+    make temperature   # the trimmed count over 0 to 70 C at every corner; writes doc/temperature.md
+    make trim-sweep    # the trim row's 90 runs outside CI; writes doc/trim.md
+    make flow          # the logic through the stock OpenROAD flow, its slack, violations and the
+                       # self-checking bench on the gates
+    make noise         # the count's noise, an estimate from .noise, at every corner
+    make plots         # the datasheet's plots into doc/plots/ (needs gnuplot; PLOTS= picks them)
 
 `.ci/run` installs what the project uses, calls `make test` and ends with 'N passed, N failed'.
+`make plots` needs gnuplot (Debian's gnuplot-nox); CI does not make plots.
 `$PYTHON_EXE scripts/layout_png.py pd_bgr_core pd_bgr_ea` renders the layout pictures in doc/ from the
 built GDS.
 
@@ -121,3 +148,4 @@ everything that failed stands in signoff/pending, the list of rows not met and p
     benches/    plain ngspice decks, one a bench              tests/    tcltest suite, cases, faults
     scripts/    Tcl measurements (scripts/measure.tcl)        doc/      datasheet, review table, failures
     signoff/    configurations, locked limits copies, pending
+    model/      Verilog-A model, one block a file             flow/     the stock flow's settings and SDC

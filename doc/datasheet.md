@@ -1,14 +1,24 @@
-# pitch-dew datasheet (draft)
+# pitch-dew datasheet
 
 pitch-dew turns the capacitance of a humidity sensor into a count of the 13.56 MHz carrier of an NFC tag.
 You connect the sensor between X and Y, feed the recovered carrier to CLK and pulse START. The IP charges
 the sensor from a trimmed current of about 100 nA, compares the sensor node with its own 0.900 V bandgap
 reference, and counts carrier cycles while X charges across C_RH alone. At 30% RH the count is 2660 after
-trim, and it ignores the sensor's parasitic capacitances to ground.
+trim, and it ignores the sensor's parasitic capacitances to ground. The IP is built in SKY130 for 1.8 V.
 
-This draft holds the design notes, the operating conditions with the block figures at the corners and
-crossings of those conditions, and the layout of the drawn blocks. The transfer curves, the trim and the
-model come with the behavioural model.
+## Block diagram
+
+    CLK ─1 kΩ─► clock buffer ─► pd_logic (sequencer, 13-bit phase timer, two-flop synchroniser,
+    RST_N, START ───────────►   12-bit saturating counter) ─► COUNT[11:0], DONE, ERR, READY
+                                      │ S0..S4 (kit buffers)            ▲ cmp (kit buffer)
+      ┌───────────────────────────────▼─────────────────────────────────┼──────────────────────────┐
+      │ pd_bgr_core ─VA,VB─► pd_bgr_ea ─VBP─► core mirrors               │                          │
+      │   Q1:Q2 = 1:8 pnp_05v5, R1, R2a/b, R_out (res_high_po units),    │                          │
+      │   start-up on sensed PTAT current ─────────► VREF ───────────► pd_cmp (INM)                 │
+      │   VBP, VBPC ─► pd_ichg (TRIM[4:0]) ─ICH─► pd_sw ─A─┬─S1─ X ─────► pd_cmp (INP)               │
+      │                                       S0 or DUMP   └─S2─ Y      S3: X to 0, S4: Y to 0       │
+      └────────────────────────────────────────────────────────────────────────────────────────────┘
+                   X ──┤C_RH├── Y;  C_p1 from X and C_p2 from Y to ground (the sensor, outside the IP)
 
 ## How it counts
 
@@ -146,6 +156,167 @@ under mismatch at tt), so it adds a fixed count of 0.2 to 0.4 that does not move
 The figures above come from `signoff sim signoff/pitch_dew.toml BENCH --corner CORNER` for tt, ss_cold
 and ff_hot, and `signoff sim benches/crossings.toml BENCH --corner CROSSING` for the crossings, on the
 schematic of every block but the drawn core and amplifier.
+
+## Trimming
+
+The count follows R_out over the mirror ratio of the charge source, and res_high_po spreads by about
+±15% over the process, so every tag is trimmed once, in production, at 1.8 V and 27 °C with its own
+sensor attached. The trim is a binary search of TRIM[4:0]:
+
+1. Hold the sensor at a known humidity (30% RH here) and take one conversion with the default code 01101.
+2. Set the bits from D4 down. Keep a bit while the count stays above the target (2660 at 30% RH), since the
+   count falls as the code rises.
+3. Of the two codes around the target, keep the one whose count is nearer to it, and store it for the tag.
+
+The code is never searched again: a trimmed tag lives on every supply and temperature with its stored
+code. Each code step moves the charge current by 2% of its nominal value (one array unit of 1.963 nA in
+tt), so the trimmed count lies within about ±1% of the target before the supply and temperature move it.
+The codes run from 00000 (0.74 of nominal current) to 11111 (1.36), which covers the process corners, the
+mismatch and C0 within ±15%.
+
+## Results
+
+Every figure names the kind of netlist it comes from: *model* (the behavioural model), *schematic*, or
+*extracted* (the core and the amplifier extracted from their layouts, every other block schematic).
+*CI* is the sign-off of commit f7b5909 in .ci/run on a clean clone; *sim* is `signoff sim
+signoff/pitch_dew.toml BENCH --corner C` on the same sources. The limits are the specification's.
+
+| row (limit) | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|
+| vref_tc: V_REF box TC, 0 to 70 °C (at most 75 ppm/°C) | 16.2 | 14.6 | 26.4 | extracted; CI (pitch_dew.toml and pd_bgr_core.toml) |
+| V_REF at the corner's temperature (0.900 V) | 0.90021 V | 0.90037 V | 0.90022 V | extracted; sim bgr_tc |
+| loop_pm: bandgap loop phase margin (at least 55°) | 70.9° | 70.3° | 71.8° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
+| loop gain at low frequency; unity-gain frequency | 61.9 dB; 14.6 kHz | 63.2 dB; 14.5 kHz | 58.9 dB; 14.1 kHz | extracted; CI (bgr_loop's log) |
+| vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −1.51% to +1.90% (σ 0.57%): met, stretch met | | | extracted; CI. 300 samples: −1.99% to +2.10% (σ 0.68%), sim bgr_mc --samples 300 |
+| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 55.3 µs | 50.8 µs | 51.3 µs | extracted; CI |
+| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI |
+| ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0003% | +0.0015% | −0.0009% | extracted; CI (worst of 30 samples) |
+| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2721 | | | extracted; CI |
+| count_corners: the same at every corner (1968.4 to 3617.6) | 2721 | 3009 | 2414 | extracted; CI |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.353 (−0.35) | 0.339 (−0.34) | 0.203 (−0.20) | extracted; CI (signed shift in brackets) |
+| split_shift (project's row): shift of the interval, C_p1 alone halved (at most 2 counts) | 0.502 (+0.50) | 1.017 (+1.02) | 0.380 (+0.38) | extracted; CI (signed shift in brackets) |
+| V_X − V_Y after EQ, nominal / C_p1 halved (design budget 50 µV) | 0.03 / −10.1 µV | −0.03 / −4.5 µV | 0.11 / −23.4 µV | extracted; CI |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 10.43 µA | 9.18 µA | 12.03 µA | extracted; CI, average from the transient |
+| comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 534 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, see Operating conditions) |
+| logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (64 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
+| pd_bgr_core and pd_bgr_ea drawn: DRC, LVS, their row at every corner, planted fault | SIGNOFF PASS each | | | extracted; CI (pd_bgr_core.toml, pd_bgr_ea.toml) |
+| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.26% (2714 against 2721) | 0.23% (3002 against 3009) | 0.25% (2408 against 2414) | model and extracted; CI (model bench) |
+| trim: count after the production trim, worst of 30 samples and C0 of 0.85, 1.00 and 1.15 (±1.5%) | +1.09% | +1.05% | −1.28% | model; CI (doc/trim.md) |
+| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 3.53%, unmet | | | model; CI (doc/temperature.md for every corner) |
+| flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 51.06 ns; 0.102 ns | | | stock OpenROAD flow; CI |
+| flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
+| gates_bench, gates_reset, routed_gates_bench, routed_gates_reset (project's rows): the logic bench on the synthesised and the routed netlist (0 failed checks, 0 unknown outputs) | 0, 0; 0, 0 | | | Icarus with the kit's functional cell models; CI |
+| energy of one conversion, START to DONE, both supplies | 10.2 nJ | 8.9 nJ | 12.2 nJ | extracted; CI (model bench) |
+| count noise, an estimate from .noise (no row) | 1.49 | 1.58 | 1.42 counts rms | extracted; `make noise` |
+
+## Curves
+
+The plots are made by `make plots` (scripts/plots.tcl, gnuplot) from the files that the runs named in
+each caption leave in their run folders.
+
+The count over 0 to 100% RH at tt, on the model with the trimmed code 01110 (`make transfer`). The span
+is 105 counts, and the count stays within 0.7 counts of the straight line through its ends; the table
+is in doc/transfer.md.
+
+![transfer](plots/transfer.png)
+
+V_REF against temperature at the three corners, extracted (sim bgr_tc at tt, ss_cold and ff_hot).
+
+![V_REF against temperature](plots/vref_temp.png)
+
+The trimmed count's error over the 30 mismatch samples and the three sensors (C0 at 0.85, 1.00 and 1.15
+of nominal) at tt, ss_cold and ff_hot, model (the trim row in CI). The worst is −1.28% at ff_hot; the
+table by corner and C0 is in doc/trim.md.
+
+![trimmed count error](plots/trim_error.png)
+
+The trimmed count against temperature at tt, model (sim model_temp). It rises by 3.5% from 0 to 70 °C:
+R_out is res_high_po, whose temperature coefficient of +514 ppm/K in the kit's model reaches the count,
+while V_REF and the charge current cancel the rest. The stretch row of 1% is not met. A trim of the
+PTAT-to-CTAT ratio of the charge current is the planned remedy, since the kit has no resistor of opposite
+coefficient that ngspice models.
+
+![trimmed count against temperature](plots/count_temp.png)
+
+The bandgap loop's gain and phase at the three corners, extracted (sim bgr_loop).
+
+![loop gain and phase](plots/loop_gain.png)
+
+One conversion on transistors at tt, from START to DONE (the model bench's whole-circuit conversion,
+sim model at tt): PRE charges X and Y together to V_REF, ELIM grounds Y so that X falls to
+C_p1 V_REF / (C_p1 + C_RH), and MEAS charges X alone until the comparator rises again.
+
+![one conversion](plots/conversion.png)
+
+## Noise and energy
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the count's noise is
+an estimate from .noise (`make noise`, benches/noise.sp). The comparator's input-referred noise,
+integrated over its own noise bandwidth (about 0.75 MHz), is turned into time at both crossings through
+the MEAS ramp. The reference's noise is integrated above 1/(2T) (T the measurement time), where it
+moves one crossing against the other, and below it as the ratio of V_REF to the charge current, which
+enters the count directly.
+
+| corner | comparator (counts rms) | reference (counts rms) | total (counts rms) |
+|---|---|---|---|
+| tt | 0.74 | 1.29 | 1.49 |
+| ss_cold | 0.86 | 1.32 | 1.58 |
+| ff_hot | 0.72 | 1.23 | 1.42 |
+
+1.5 counts rms is about 1.4% RH rms on the 105-count span, well above the plan's budget of 0.1 and 0.35
+counts. Average several conversions where you need a finer reading. The largest shares come from the
+error amplifier's NMOS devices (mostly flicker noise), which reach V_REF about 7.7 times over, and from
+the comparator's followers and loads.
+
+One conversion draws 10.2 nJ at tt, 8.9 nJ at ss_cold, 12.2 nJ at ff_hot from both supplies, from START to DONE, on transistors (CI, model bench).
+
+## Behavioural model
+
+The model (model/, Verilog-A compiled by OpenVAF) has one file a block:
+
+| file | what it computes |
+|---|---|
+| pd_ref_model.va | V_REF and the core current, each a quadratic in temperature times a linear supply term |
+| pd_ichg_model.va | the 37 base units and five trim groups, each with its own measured current, switched by smooth functions of the trim pins; output resistance and a soft headroom limit |
+| pd_cmp_model.va | a smooth step of INP − INM − offset through one pole that gives the measured lag; no events |
+| pd_sw_model.va | the switches as smooth conductances: 100 nA through their resistance drops well under a millivolt, and their charge moves the count by about 0.15 |
+
+Its parameters come from block runs of the transistor blocks, in ngspice on the very netlist that the
+sign-off gives each corner and mismatch sample (scripts/pdmodel.tcl): V_REF, the current of code 00000
+and what each trim group adds at 0.6 V, the output resistance from 0.2 to 1.0 V, the comparator's offset
+and lag from two short ramps, and V_REF and the charge current at 0, 35 and 70 °C. The model runs beside
+the same compiled logic through d_cosim (Icarus). Its wrapper (benches/lib/model_logic.spice) differs
+from the transistor benches' in two ways that set the time step: the carrier is a digital clock, and
+COUNT passes latches that open while DONE is high. A conversion takes about 1.8 s on one thread with the
+151 µs wait for READY, against about 23 minutes on transistors.
+
+Each block-run point runs in an ngspice session of its own, on the same netlist and seed, so every point
+of a sample sees the same mismatch draw. A second operating point in one session started from the first
+one's solution and landed at a false state with V_REF near 1.6 V. The running reference does not reach
+that state: stepped from the corner's supply to 1.62 V, to 1.98 V and back in 1 µs each, V_REF stays
+within 0.03% at tt, ss_cold and ff_hot (sim bgr_step, outside CI).
+
+| corner | model | transistors | difference (row at most 1%) |
+|---|---|---|---|
+| tt | 2714 | 2721 | 0.26% |
+| ss_cold | 3002 | 3009 | 0.23% |
+| ff_hot | 2408 | 2414 | 0.25% |
+
+## Logic implementation
+
+The logic goes through the stock OpenROAD flow for sky130_fd_sc_hd (flow/, `make flow`), timed at the
+kit's slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty with a 5% derate. The SDC clocks
+CLK at 13.56 MHz and CMP, which clocks the PRE stop flop; the two are asynchronous, and every path
+between them passes a two-flop synchroniser. The self-checking bench runs on the RTL, on the synthesised
+netlist and on the routed netlist, with the kit's functional cell models.
+
+| figure (limit) | value | run |
+|---|---|---|
+| worst setup slack, slow and fast, 5% derate (at least 0) | 51.06 ns (slow) | CI, flow bench |
+| worst hold slack, slow and fast, 5% derate (at least 0) | 0.102 ns (fast, the synchroniser's first to second flop) | CI, flow bench |
+| routing DRC and antenna violations (0) | 0 | CI, flow bench |
+| failed checks and unknown outputs after reset: RTL; synthesised netlist; routed netlist (0) | 0, 0; 0, 0; 0, 0 | CI, logic and flow benches |
+| cell area after synthesis | 2615 µm² | flow bench (`signoff sim signoff/pitch_dew.toml flow`) before commit f7b5909, same sources |
 
 ## Design
 

@@ -181,8 +181,16 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     runs the same compiled logic with a digital clock inside it and latches COUNT while DONE is high;
     6.7 s with the wait for READY (`signoff sim signoff/pitch_dew.toml model_count --corner tt`, count
     2714 as before within one count). Steps of 30 and 60 ns were faster still (2.0 to 2.9 s, the same
-    count), but the Icarus shim then reported time running backwards at the comparator's crossings, so
-    the step stays at 10 ns.
+    count), but the Icarus shim then reported time running backwards at the comparator's crossings. A
+    comparator decision 1 mV wide (0.1 mV before) ended those reports, so the model now steps 30 ns:
+    about 1.8 s a conversion with the wait for READY, and the same count of 2714 at tt.
+47. **A second block-run point in one ngspice session landed in a false state** (the trim bench at
+    ss_cold, and model_temp at tt): 1.62 V after 1.8 V gave V_REF = 1.552 V, 1.8 V after 1.62 V gave
+    1.720 V, and 0 to 60 C after 27 C gave 1.63 to 1.73 V, where the same point alone gives 0.901 V.
+    The operating point started from the previous point's solution and converged to another DC
+    solution. Fix: each point runs in a session of its own on the same netlist and seed, so it sees the
+    same mismatch draw. A transient of the running reference through supply steps (bgr_step) stays
+    within 0.03% of V_REF at every corner, so the state is not reached from operation.
 
 ## Noise
 
