@@ -1,13 +1,13 @@
 conv: whole-circuit conversions at 30% RH
 * pd_afe on transistors (the core and amplifier extracted where drawn), the logic in Icarus through
-* d_cosim, kit cells of sky130_fd_sc_hd at transistor level at the logic's edge. Three conversions in one
-* transient (Icarus behind d_cosim runs once a session): nominal parasitics, C_p1 halved, both halved.
+* d_cosim, kit cells of sky130_fd_sc_hd at transistor level between the logic and the analog blocks.
+* Three conversions in one transient (Icarus behind d_cosim runs once a session): nominal parasitics,
+* C_p1 halved, both halved.
 * Raw values print as 'conv_raw: words = value' (benches/lib/conv_raw.ctl); scripts/conv_post.tcl turns
 * them into figures.
-* reltol stays at the default 1e-3 here: the count rests on X and Y, linear nodes charged by a current
-* source, and the carrier's edges set the time step (34 points a cycle, against 67 at 1e-4). The default
-* solver, not KLU: with KLU, X stopped charging in MEAS at ff_hot while the charge current flowed.
-.options reltol=1e-3
+* The carrier runs inside the logic's wrapper, so the time step follows X, Y and the comparator, not
+* the carrier's edges. The default solver, not KLU: with KLU, X stopped charging in MEAS at ff_hot while
+* the charge current flowed.
 .include cells/pd_bgr_core.spice
 .include cells/pd_bgr_ea.spice
 .include cells/pd_ichg.spice

@@ -2,7 +2,6 @@ split_sweep: whole-circuit conversions at wider splits of the parasitics
 * The circuit of conv; five conversions in one transient: nominal parasitics, C_p2 halved, C_p1 at a
 * quarter, C_p2 at a quarter, C_p1 at 1.5 times. Raw values as in conv; scripts/sweep_post.tcl turns them
 * into each case's shift of the interval against the nominal conversion. Outside CI: make sweep-split.
-.options reltol=1e-3
 .include cells/pd_bgr_core.spice
 .include cells/pd_bgr_ea.spice
 .include cells/pd_ichg.spice

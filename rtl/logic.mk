@@ -21,11 +21,12 @@ logic-bench: $(LOGIC_BUILD)/pd_logic_tb.vvp
 	 test $$(grep -c '^failures = [0-9]*$$' $(LOGIC_BUILD)/pd_logic_tb.log) -eq 1 && \
 	 test $$(grep -c '^unknown_outputs = [0-9]*$$' $(LOGIC_BUILD)/pd_logic_tb.log) -eq 1
 
-# d_cosim (ivlng) runs the first top-level module it finds, so pd_logic is compiled alone.
-$(LOGIC_BUILD)/pd_logic.vvp: $(LOGIC_RTL) | $(LOGIC_BUILD)
-	$(LOGIC_IVERILOG) -s pd_logic -o $@ $(LOGIC_RTL)
+# d_cosim (ivlng) runs the first top-level module it finds, so its view is compiled alone: pd_logic
+# inside the wrapper that holds COUNT between conversions.
+$(LOGIC_BUILD)/pd_logic_cosim.vvp: $(LOGIC_RTL) tb/pd_logic_cosim.sv | $(LOGIC_BUILD)
+	$(LOGIC_IVERILOG) -s pd_logic_cosim -o $@ $(LOGIC_RTL) tb/pd_logic_cosim.sv
 
-cosim: $(LOGIC_BUILD)/pd_logic.vvp
+cosim: $(LOGIC_BUILD)/pd_logic_cosim.vvp
 
 # Plain ngspice does not know $ROOT (signoff puts the project's root in its place): the demo and the
 # subcircuit are copied to build/logic/ with the root written in, as signoff does.

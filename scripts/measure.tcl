@@ -21,11 +21,9 @@ proc ::pd::read_text {path} {
     try { return [read $fh] } finally { close $fh }
 }
 
-# Reads 'PREFIX word [word ...] = value' lines from a log; returns a dict whose keys are the words joined
-# by dots (for example 'conv_raw: bit 1 3 = 1.8' gives bit.1.3; a word may hold dots itself, as a device
-# path does). Lines that carry the prefix but do not parse are an error.
-proc ::pd::read_raw {path {prefix "conv_raw:"}} {
-    set text [read_text $path]
+# Reads 'PREFIX word [word ...] = value' lines from TEXT; returns a dict whose keys are the words joined
+# by JOINER. Lines that carry the prefix but do not parse are an error; WHERE names the source in it.
+proc ::pd::parse_raw {text prefix {joiner .} {where ""}} {
     set out [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -33,11 +31,18 @@ proc ::pd::read_raw {path {prefix "conv_raw:"}} {
         set body [string trim [string range $line [string length $prefix] end]]
         if {![regexp {^([A-Za-z_][A-Za-z0-9_. ]*?)\s*=\s*(\S+)$} $body -> words value]
                 || ![string is double -strict $value]} {
-            error "unparsed line in $path: $line"
+            error "unparsed line$where: $line"
         }
-        dict set out [join $words .] $value
+        dict set out [join $words $joiner] $value
     }
     return $out
+}
+
+# Reads 'PREFIX word [word ...] = value' lines from a log; returns a dict whose keys are the words joined
+# by dots (for example 'conv_raw: bit 1 3 = 1.8' gives bit.1.3; a word may hold dots itself, as a device
+# path does).
+proc ::pd::read_raw {path {prefix "conv_raw:"}} {
+    return [parse_raw [read_text $path] $prefix . " in $path"]
 }
 
 # The value of NAME in dict D, or an error naming what is missing.

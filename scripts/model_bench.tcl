@@ -21,7 +21,6 @@ proc ::bench::transistor_deck {dir} {
     set deck [list "model: whole-circuit conversion on transistors" \
         ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         ".include $pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" \
-        ".options reltol=1e-3" \
         ".include $root/cells/pd_bgr.spice" ".include $root/cells/pd_afe.spice" \
         ".include [file join $dir pd_logic_cosim.spice]" \
         ".include $root/benches/lib/conv_setup.spice" \

@@ -1,12 +1,15 @@
 # Behavioural model runs
 package require Tcl 8.6
 
+source [file join [file dirname [info script]] measure.tcl]
+
 namespace eval ::pdmodel {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable blocks [list pd_ref_model pd_ichg_model pd_cmp_model pd_sw_model]
-    variable f_carrier 13.56e6
-    # largest time step of a model conversion: the logic sees the comparator's rise within it
+    # largest time step of a model conversion: the logic sees the comparator's rise within it; no
+    # longer than the delay of d_cosim in pd_logic_cosim
     variable step 30n
+    namespace import ::pd::read_text ::pd::need ::pd::interval_counts
     namespace export *
 }
 
@@ -14,12 +17,6 @@ namespace eval ::pdmodel {
 proc ::pdmodel::say {text} {
     puts "pdmodel: $text"
     flush stdout
-}
-
-# The whole text of a file.
-proc ::pdmodel::read_text {path} {
-    set fh [open $path r]
-    try { return [read $fh] } finally { close $fh }
 }
 
 proc ::pdmodel::write_text {path text} {
@@ -31,25 +28,11 @@ proc ::pdmodel::write_text {path text} {
 # with the prefix that does not parse is an error, and so is a value of -99 or 99, which the decks set
 # before they measure.
 proc ::pdmodel::read_raw {text prefix} {
-    set out [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {![string match "${prefix}*" $line]} { continue }
-        set body [string trim [string range $line [string length $prefix] end]]
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_. ]*?)\s*=\s*(\S+)$} $body -> words value]
-                || ![string is double -strict $value]} {
-            error "unparsed line: $line"
-        }
-        if {$value == -99 || $value == 99} { error "not measured: $line" }
-        dict set out [join $words " "] $value
+    set out [::pd::parse_raw $text $prefix " "]
+    dict for {key value} $out {
+        if {$value == -99 || $value == 99} { error "not measured: $prefix $key = $value" }
     }
     return $out
-}
-
-# The value under KEY in dict D, or an error naming it.
-proc ::pdmodel::need {d key} {
-    if {![dict exists $d $key]} { error "missing value: $key" }
-    return [dict get $d $key]
 }
 
 # Writes the session settings that signoff gives its own runs into DIR/.spiceinit, which ngspice reads
@@ -94,9 +77,10 @@ proc ::pdmodel::fit_quadratic {xs ys} {
 }
 
 # Parameters of one block-run point from its raw values (TAG names the point): a dict of vdd, temp,
-# vref, ich_base, i_d0 to i_d4 (A), rout (Ohm), offset (V), lag (s), and the temperature terms
-# vref_tc1, vref_tc2, ich_tc1, ich_tc2 of quadratics about the point's temperature, through
-# 0, 35 and 70 C.
+# vref, ich_base, i_d0 to i_d4 (A), rout (Ohm), offset (V), lag (s), tc_runs, and the temperature
+# terms vref_tc1, vref_tc2, ich_tc1, ich_tc2 of quadratics about the point's temperature, through
+# 0, 35 and 70 C. A point run without them (tc_runs 0) gets zero terms and holds at its own
+# temperature only.
 proc ::pdmodel::point_params {raw tag} {
     set p [dict create]
     foreach name {vdd temp vref ich_base i_d0 i_d1 i_d2 i_d3 i_d4 rout offset lag} {
@@ -114,6 +98,13 @@ proc ::pdmodel::point_params {raw tag} {
 
     # temperature terms about the point's temperature
     set t0 [dict get $p temp]
+    set tc_runs [need $raw "tc_runs $tag"]
+    if {$tc_runs != 0 && $tc_runs != 1} { error "point $tag: tc_runs $tc_runs" }
+    dict set p tc_runs [expr {int($tc_runs)}]
+    if {!$tc_runs} {
+        foreach name {vref_tc1 vref_tc2 ich_tc1 ich_tc2} { dict set p $name 0.0 }
+        return $p
+    }
     foreach what {vref ich} {
         set xs {}; set ys {}
         foreach t {0 35 70} {
@@ -128,8 +119,9 @@ proc ::pdmodel::point_params {raw tag} {
     return $p
 }
 
-# Writes the block-run deck for POINTS (a list of {vdd temp}) into DIR and returns its path.
-proc ::pdmodel::blocks_deck {dir points header netlist} {
+# Writes the block-run deck for POINTS (a list of {vdd temp}) into DIR and returns its path; TC is 1 to
+# measure the temperature terms, 0 to leave them out.
+proc ::pdmodel::blocks_deck {dir points header netlist {tc 1}} {
     variable root
     set pdk $::env(PDK_ROOT)
     set ctl [read_text [file join $root benches lib blocks.ctl]]
@@ -149,7 +141,7 @@ proc ::pdmodel::blocks_deck {dir points header netlist} {
     set k 0
     foreach point $points {
         lassign $point vdd temp
-        lappend deck "set s_tag = p$k" "set s_vdd = $vdd" "set s_temp = $temp" {*}$body
+        lappend deck "set s_tag = p$k" "set s_vdd = $vdd" "set s_temp = $temp" "set s_tc = $tc" {*}$body
         incr k
     }
     lappend deck ".endc" ".end"
@@ -159,13 +151,14 @@ proc ::pdmodel::blocks_deck {dir points header netlist} {
 }
 
 # Block runs: one ngspice session on the corner's netlist for every point of POINTS, a list of
-# {vdd temp}. HEADER and NETLIST default to signoff's for the run. Returns a list of parameter dicts
-# (point_params), in the order of POINTS. The log is DIR/blocks_run.log.
-proc ::pdmodel::block_runs {dir points {header ""} {netlist ""}} {
+# {vdd temp}. TC as for blocks_deck; HEADER and NETLIST default to signoff's for the run. Returns a
+# list of parameter dicts (point_params), in the order of POINTS. The log is DIR/blocks_run.log.
+proc ::pdmodel::block_runs {dir points {tc 1} {header ""} {netlist ""}} {
     if {$header eq ""} { set header $::env(SIGNOFF_HEADER) }
     if {$netlist eq ""} { set netlist $::env(SIGNOFF_NETLIST) }
     if {[llength $points] == 0} { error "block runs: no points" }
-    set deck [blocks_deck $dir $points $header $netlist]
+    if {$tc ne "0" && $tc ne "1"} { error "block runs: tc '$tc' is not 0 or 1" }
+    set deck [blocks_deck $dir $points $header $netlist $tc]
     set log [file join $dir blocks_run.log]
     say "block runs at [llength $points] points: $points"
     set t0 [clock milliseconds]
@@ -233,11 +226,14 @@ i_d3=[{*}$f [dict get $m i_d3]] i_d4=[{*}$f [dict get $m i_d4]] rout=[{*}$f [dic
 proc ::pdmodel::model_deck {dir m temp} {
     variable root
     variable blocks
+    if {[dict exists $m tc_runs] && ![dict get $m tc_runs] && abs($temp - [dict get $m temp]) > 1e-6} {
+        error "model: parameters without temperature terms hold at [dict get $m temp] C, not at $temp C"
+    }
     # the logic with the project's root written in
-    set cosim [string map [list {$ROOT} $root] [read_text [file join $root benches lib model_logic.spice]]]
-    write_text [file join $dir model_logic.spice] $cosim
+    set cosim [string map [list {$ROOT} $root] [read_text [file join $root benches lib pd_logic_cosim.spice]]]
+    write_text [file join $dir pd_logic_cosim.spice] $cosim
     set deck [list "model: conversions on the behavioural model" ".param vdd=[dict get $m vdd]" ".temp $temp" \
-        ".options xtrtol=7" ".include [file join $dir model_logic.spice]" \
+        ".options xtrtol=7" ".include [file join $dir pd_logic_cosim.spice]" \
         ".include $root/benches/lib/model_circuit.spice" {*}[model_lines $m] ".control"]
     foreach b $blocks {
         set osdi [file join $root build model $b.osdi]
@@ -366,10 +362,4 @@ proc ::pdmodel::conversions {dir m convs {temp ""}} {
         session_close $s
     }
     return $out
-}
-
-# An interval in seconds as periods of the carrier.
-proc ::pdmodel::interval_counts {seconds} {
-    variable f_carrier
-    return [expr {$seconds * $f_carrier}]
 }

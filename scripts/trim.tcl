@@ -107,14 +107,14 @@ proc ::trim::worst {errors} {
 # Block runs at POINTS (a list of {vdd temp}), each in an ngspice session and folder of its own under
 # DIR. One session for several points leaves every point after the first at a false operating point
 # (V_REF near 1.6 to 1.7 V), so each point starts from a fresh one; the header's seed gives every session
-# the sample's one mismatch draw.
-proc ::trim::block_points {dir points} {
+# the sample's one mismatch draw. TC as for ::pdmodel::block_runs.
+proc ::trim::block_points {dir points {tc 1}} {
     set out {}
     set k 0
     foreach point $points {
         set sub [file join $dir blocks_p$k]
         file mkdir $sub
-        lappend out {*}[::pdmodel::block_runs $sub [list $point]]
+        lappend out {*}[::pdmodel::block_runs $sub [list $point] $tc]
         incr k
     }
     return $out

@@ -94,12 +94,13 @@ proc ::trimbench::main {} {
     set sample [expr {[string is integer -strict $::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : 0}]
     set t_start [clock milliseconds]
 
-    # block runs at the trim supply and the corner's
+    # block runs at the trim supply and the corner's, both at the trim temperature, where the model
+    # runs: no temperature terms
     set at [list [list $vdd_trim $temp_trim]]
     set same_supply [expr {abs($vdd - $vdd_trim) < 1e-6}]
     if {!$same_supply} { lappend at [list $vdd $temp_trim] }
     set t0 [clock milliseconds]
-    set points [::trim::block_points $dir $at]
+    set points [::trim::block_points $dir $at 0]
     set block_s [expr {([clock milliseconds] - $t0) / 1000.0}]
     set m_trim [::pdmodel::model_params $points $vdd_trim $temp_trim]
     set m_corner [::pdmodel::model_params $points $vdd $temp_trim]

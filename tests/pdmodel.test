@@ -44,6 +44,25 @@ test point-3 {a missing value fails} -body {
     ::pdmodel::point_params [::pdmodel::read_raw "blocks_raw: vdd p0 = 1.8" "blocks_raw:"] p0
 } -returnCodes error -match glob -result {*missing value*}
 
+test point-4 {a point run without the temperature terms has zero terms} -body {
+    set text [regsub -all -line {^blocks_raw: (vref|ich)_at p0 .*$} [::pdmodel::read_text $::case] ""]
+    set text [string map {"tc_runs p0 = 1" "tc_runs p0 = 0"} $text]
+    set p [::pdmodel::point_params [::pdmodel::read_raw $text "blocks_raw:"] p0]
+    list [dict get $p tc_runs] [dict get $p vref_tc1] [dict get $p ich_tc2]
+} -result {0 0.0 0.0}
+
+test point-5 {a point that says it ran the temperature terms but lacks them fails} -body {
+    set text [regsub -all -line {^blocks_raw: vref_at p0 35 .*$} [::pdmodel::read_text $::case] ""]
+    ::pdmodel::point_params [::pdmodel::read_raw $text "blocks_raw:"] p0
+} -returnCodes error -match glob -result {*missing value: vref_at p0 35*}
+
+test deck-1 {a model without temperature terms is not run at another temperature} -body {
+    set text [string map {"tc_runs p0 = 1" "tc_runs p0 = 0"} [::pdmodel::read_text $::case]]
+    set p [::pdmodel::point_params [::pdmodel::read_raw $text "blocks_raw:"] p0]
+    set m [::pdmodel::model_params [list $p] 1.8 27]
+    ::pdmodel::model_deck [file join [::tcltest::temporaryDirectory]] $m 70
+} -returnCodes error -match glob -result {*hold at 27 C, not at 70 C*}
+
 test params-1 {supply terms from the other point, in both orders} -body {
     set raw [case_raw]
     set a [::pdmodel::point_params $raw p0]

@@ -1,16 +1,18 @@
 * blocks: one point's block measurements
-* The caller sets s_tag (the point's name), s_vdd and s_temp. Raw values print as
+* The caller sets s_tag (the point's name), s_vdd, s_temp and s_tc (1 to measure the temperature terms,
+* 0 where the model runs at the point's own temperature only). Raw values print as
 * 'blocks_raw: NAME TAG = value'; a value that a meas sets is -99 until it succeeds.
 .control
 echo "blocks_raw: vdd $s_tag = $s_vdd"
 echo "blocks_raw: temp $s_tag = $s_temp"
+echo "blocks_raw: tc_runs $s_tag = $s_tc"
 
 * supply and temperature
 alter vdda dc = $s_vdd
 option temp = $s_temp
 
 * reference, base current, each trim group alone, output resistance at code 01101 from 0.2 to 1.0 V
-dc vsel 0 8 1
+dc vsel 0 7 1
 let vref_v = v(vref)[0]
 let ich_base = i(vprobe)[0]
 echo "blocks_raw: vref $s_tag = $&vref_v"
@@ -19,14 +21,12 @@ foreach b 0 1 2 3 4
   let ib = i(vprobe)[$b + 1] - ich_base
   echo "blocks_raw: i_d$b $s_tag = $&ib"
 end
-let cur_low = i(vprobe)[7]
-let cur_high = i(vprobe)[8]
+let cur_low = i(vprobe)[6]
+let cur_high = i(vprobe)[7]
 let rout = 0.8 / (cur_low - cur_high)
 echo "blocks_raw: rout $s_tag = $&rout"
-let ich_default = i(vprobe)[6]
-echo "blocks_raw: ich_default $s_tag = $&ich_default"
 set s_vr = "$&vref_v"
-alter vsel dc = 6
+alter vsel dc = 8
 
 * comparator on two ramps from 20 mV below V_REF, at 2.57 and 5.85 mV/us (the slowest MEAS and the
 * fastest PRE ramp): the input at the output's crossing is V_REF + offset + slope x lag
@@ -58,15 +58,17 @@ echo "blocks_raw: offset $s_tag = $&offset"
 echo "blocks_raw: lag $s_tag = $&lag"
 
 * V_REF and the charge current at code 01101 at 0, 35 and 70 C
-foreach t 0 35 70
-  option temp = $t
-  let vk = -99
-  let ik = -99
-  op
-  let vk = v(vref)
-  let ik = i(vprobe)
-  echo "blocks_raw: vref_at $s_tag $t = $&vk"
-  echo "blocks_raw: ich_at $s_tag $t = $&ik"
+if $s_tc = 1
+  foreach t 0 35 70
+    option temp = $t
+    let vk = -99
+    let ik = -99
+    op
+    let vk = v(vref)
+    let ik = i(vprobe)
+    echo "blocks_raw: vref_at $s_tag $t = $&vk"
+    echo "blocks_raw: ich_at $s_tag $t = $&ik"
+  end
+  option temp = $s_temp
 end
-option temp = $s_temp
 .endc

@@ -5,9 +5,10 @@
 Vdda vdda 0 DC {vdd}
 Xbgr  vdda 0 vref vbp vbpc pd_bgr
 
-* trim pins and hold voltage, chosen by sel for one dc sweep that starts from one operating point:
-* 0 code 00000; 1 to 5 one group alone (D0 to D4); 6 code 01101; 7 and 8 code 01101 with ICH at 0.2 and
-* 1.0 V
+* trim pins and hold voltage, chosen by sel: 0 code 00000; 1 to 5 one group alone (D0 to D4); 6 and 7
+* code 01101 with ICH at 0.2 and 1.0 V; 8 code 01101 (ICH at 0.6 V, as for 0 to 5), for the comparator's
+* runs. One dc sweep takes 0 to 7: each point falls back to gmin stepping on the extracted core (about
+* 1.2 s a point), so the sweep holds no point that the model does not use.
 Vsel sel 0 DC 0
 Bd0 d0 0 V = ((V(sel) > 0.5 && V(sel) < 1.5) || V(sel) > 5.5) ? V(vdda) : 0
 Bd1 d1 0 V = (V(sel) > 1.5 && V(sel) < 2.5) ? V(vdda) : 0
@@ -19,7 +20,7 @@ Xichg vdda 0 vbp vbpc d4 d3 d2 d1 d0 ich dump pd_ichg
 * output held through 1 kOhm and a probe
 Rhold ich hold 1k
 Vprobe hold hsrc 0
-Bhold hsrc 0 V = (V(sel) > 6.5 && V(sel) < 7.5) ? 0.2 : ((V(sel) > 7.5) ? 1.0 : 0.6)
+Bhold hsrc 0 V = (V(sel) > 5.5 && V(sel) < 6.5) ? 0.2 : ((V(sel) > 6.5 && V(sel) < 7.5) ? 1.0 : 0.6)
 
 * comparator on a ramp; the control file writes the ramp's points
 Vramp src 0 DC 0.9 PWL(0 0.9 1u 0.9 20u 0.95)

@@ -4,12 +4,6 @@ Vdda vdda 0 PWL(0 0 1u {vdd})
 Vddd vddd 0 PWL(0 0 1u {vdd})
 Rvssd vssd 0 0.5
 
-* carrier: 13.56 MHz, 2 ns edges, through 1 kOhm and a pad
-Vcar car_src 0 PULSE(0 {vdd} 20n 2n 2n 34.873n 73.746n)
-Rcar car_src clk_pin 1k
-Cclk_pin clk_pin 0 0.3p
-Xclkrx clk_pin vssd vssd vddd vddd clk sky130_fd_sc_hd__clkbuf_2
-
 * host signals through 1 kOhm: reset released at 1 us, START at 160 us for 1 us (moved by the control
 * section for the later conversions)
 Vrst rst_src 0 PWL(0 0 1u 0 1.002u {vdd})
@@ -21,8 +15,8 @@ Rstart start_src start_pin 1k
 Cstart start_pin 0 0.3p
 Xstartrx start_pin vssd vssd vddd vddd start sky130_fd_sc_hd__buf_2
 
-* the logic
-Xlogic clk rst_n start cmp_d s0 s1 s2 s3 s4 done err ready
+* the logic, with the 13.56 MHz carrier inside
+Xlogic rst_n start cmp_d s0 s1 s2 s3 s4 done err ready
 + c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vddd vssd pd_logic_cosim
 
 * kit buffers between the logic and the analog blocks

@@ -1,6 +1,6 @@
 * model_circuit: the behavioural model beside the logic
 * The deck that includes this file loads the compiled model (pre_osdi), gives the .model lines of the
-* four blocks (pd_ref_va, pd_ichg_va, pd_cmp_va, pd_sw_va) and includes pd_logic_model with the root
+* four blocks (pd_ref_va, pd_ichg_va, pd_cmp_va, pd_sw_va) and includes pd_logic_cosim with the root
 * written in. Supplies, trim pins and the sensor are altered between conversions while DONE holds X and
 * Y at 0 V.
 
@@ -21,7 +21,7 @@ Vd0 d0 0 DC {vdd}
 
 * the logic, with the carrier inside
 Xlogic rst_n start cmp s0 s1 s2 s3 s4 done err ready
-+ c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vddd 0 pd_logic_model
++ c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vddd 0 pd_logic_cosim
 
 * the model's blocks
 Nref  vdda 0 vref bias pd_ref_va

@@ -1,5 +1,5 @@
 * cosim_demo: pd_logic running in ngspice 45 through d_cosim, on digital stimulus only (a test of the
-* glue, not a sign-off bench). A 13.56 MHz carrier with 2 ns edges runs for 1 ms; RST_N is released at
+* glue, not a sign-off bench). The carrier runs inside the wrapper for 1 ms; RST_N is released at
 * 1 us, START pulses at 160 us (after READY), and CMP stands for the comparator: low, a rise at 420 us
 * (the end of PRE), low again 1 us later (X drops in ELIM), and a rise at 600 us (the end of MEAS).
 * Run with 'make cosim-demo' from the project's root (it writes the root in place of $ROOT).
@@ -10,17 +10,16 @@
 .param vdd=1.8
 Vddd vddd 0 {vdd}
 
-Vclk clk 0 PULSE(0 {vdd} 20n 2n 2n 34.873n 73.746n)
 Vrst rst_n 0 PWL(0 0 1u 0 1.002u {vdd})
 Vstart start 0 PWL(0 0 160u 0 160.002u {vdd} 161u {vdd} 161.002u 0)
 Vcmp cmp 0 PWL(0 0 420u 0 420.002u {vdd} 421u {vdd} 421.002u 0 600u 0 600.002u {vdd})
 
-Xlogic clk rst_n start cmp s0 s1 s2 s3 s4 done err ready
+Xlogic rst_n start cmp s0 s1 s2 s3 s4 done err ready
 + c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 vddd 0 pd_logic_cosim
 
 .control
 set num_threads=1
-save v(clk) v(cmp) v(s0) v(s1) v(s2) v(s4) v(done) v(err) v(ready)
+save v(cmp) v(s0) v(s1) v(s2) v(s4) v(done) v(err) v(ready)
 + v(c11) v(c10) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 2n 1m 0 20n
 meas tran t_ready when v(ready)=0.9 rise=1
