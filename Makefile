@@ -55,7 +55,7 @@ vref-shares: all
 # Uneven splits of the parasitics at every corner, outside CI; the table is kept, failures too.
 sweep-split: all
 	-$(SIGNOFF) sim signoff/pitch_dew.toml split_sweep --corner tt,ss_cold,ff_hot | tee build/sweep_split.log
-	$(TCLSH) scripts/sweep_table.tcl build/sweep_split.log > doc/split_sweep.md
+	$(TCLSH) scripts/sweep_table.tcl build/sweep_split.log "commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" > doc/split_sweep.md
 
 # Count noise estimated from .noise at three corners, one after another on one thread (outside CI).
 .PHONY: noise plots

@@ -1,7 +1,8 @@
 # Split sweep table
 # Writes the results of `make sweep-split` as a Markdown table: each corner's shift of the interval when
 # the parasitics split unevenly, or the reason the corner gave no figures.
-# Usage: tclsh scripts/sweep_table.tcl LOG > doc/split_sweep.md
+# Usage: tclsh scripts/sweep_table.tcl LOG [RUN] > doc/split_sweep.md   (RUN names the sources run, as
+# "commit 3dbff20")
 source [file join [file dirname [info script]] measure.tcl]
 set cases {
     shift_c2half_counts     "C_p2 halved"
@@ -16,7 +17,7 @@ if {[catch {
     puts "The whole circuit on transistors converts 30% RH five times in one transient: nominal parasitics"
     puts "(17.09 pF from each sensor pin), then with the split below. Each figure is the change of the"
     puts "measured interval, times 13.56 MHz, against the nominal conversion of the same run. This file is"
-    puts "written by scripts/sweep_table.tcl from the output of `make sweep-split`."
+    puts "written by scripts/sweep_table.tcl from the output of `make sweep-split`[expr {[llength $argv] > 1 ? " on [lindex $argv 1]" : ""}]."
     puts ""
     puts "| corner | nominal interval (counts) | [join [dict values $cases] { | }] |"
     puts "|---|---|[string repeat ---| [dict size $cases]]"
