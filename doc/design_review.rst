@@ -4,12 +4,13 @@ Design review
 Every finding of the reviews of pitch-dew, with its severity, what the design does about it and the test
 or run that answers it. The plan was reviewed before any circuit was drawn (tags O, L and B, by failure
 kind); a second review of the plan added four cases; the review of the first landing, on the schematic,
-added R1 to R6; the work that drew the core and the amplifier added N1 to N7.
+added R1 to R6; the work that drew the core and the amplifier added N1 to N7; the model, the trim and
+the logic's flow added M1 to M7, and the work that brought CI back inside its time M8 to M10.
 
 In the last column, *sim* is ``signoff sim signoff/pitch_dew.toml BENCH --corner C`` and *run* is
 ``signoff run`` on the configuration named; *CI* is the sign-off of commit |ci_commit| in .ci/run.
 
-.. |ci_commit| replace:: b3bb973
+.. |ci_commit| replace:: a43f5e5
 
 The plan: ordinary operation
 ----------------------------
@@ -200,8 +201,10 @@ Review of the first landing
      - At PRE's crossing S0 alone opens; S1 and S2 stay closed through EQ (128 cycles, about eight time
        constants) so X and Y settle with no current in the switches. The comparator was rebuilt for a
        short lag: 308 ns at tt, 330 to 380 ns at the corners and crossings (against 1.39 us).
-     - row split_shift (C_p1 alone halved) at every corner, CI: 0.50 counts at tt, 1.02 at ss_cold, 0.38 at ff_hot; make sweep-split records
-       C_p2 halved and wider splits (doc/split_sweep.md); logic bench cases pre_stop_async and eq_hold.
+     - row split_shift (C_p1 alone halved) at every corner, CI: 0.52 counts at tt, 1.04 at ss_cold,
+       0.56 at ff_hot; make sweep-split on 3dbff20 records C_p2 halved and wider splits, the largest
+       2.06 counts with C_p2 at a quarter at ss_cold (doc/split_sweep.md); logic bench cases
+       pre_stop_async and eq_hold.
    * - R2
      - A failed measurement keeps the nominal run's value, so a later conversion that never ran passes.
      - medium
@@ -321,10 +324,11 @@ The model, the trim, the noise and the logic's flow
      - A model conversion took 23 to 25 s, so a trim run of 21 conversions took up to 520 s and the
        trim row with its planted fault would not fit CI.
      - high
-     - The model's logic wrapper clocks the logic digitally and latches COUNT while DONE is high, and the
-       comparator's decision is 1 mV wide, so a 30 ns step serves: about 1.8 s a conversion, the count
-       within one of the 10 ns step's.
-     - model_count at tt, sim; trim, CI; design failure 43.
+     - The logic's wrapper clocks the logic digitally and holds COUNT between conversions (now inside
+       the compiled Verilog wrapper, so the counting makes no events at all), and the comparator's
+       decision is 1 mV wide, so a 30 ns step serves: about 0.8 s a conversion at tt, the count within
+       one of the 10 ns step's.
+     - model_count at tt, sim; trim, CI; design failures 43 and 50.
    * - M3
      - With a 30 or 60 ns step and a decision 0.1 mV wide, the Icarus shim behind d_cosim reported time
        running backwards at the comparator's crossings.
@@ -357,3 +361,33 @@ The model, the trim, the noise and the logic's flow
      - low
      - Hold uses 0.05 ns of uncertainty and margin; setup keeps 0.5 ns.
      - flow, CI; design failure 46.
+   * - M8
+     - A whole-circuit conversion took about 23 minutes on one thread (34 time points a carrier cycle
+       from the carrier's pad and kit buffer, more from COUNT's toggles), so conv took 77 to over 95 min a
+       corner and CI ran past its 120 minutes.
+     - high
+     - The transistor benches share the model's wrapper: the carrier is a digital clock inside it, so it
+       sets no time points. conv's three conversions with the wait for READY take about 4.5 min a
+       corner; the count at tt is 2721 as on the analog carrier. The plan's carrier through 1 kOhm with
+       2 ns edges is given up in the benches; the logic's input thresholds and the kit buffers between
+       the logic and the analog blocks stay.
+     - conv and model, CI; design failure 48.
+   * - M9
+     - With the carrier digital, outputs of the logic inside ngspice's step cut the step, and where a cut
+       step failed ngspice went on from before the logic's time: 'time reversal' in the Icarus shim, and
+       an input changing in that gap would be lost.
+     - high
+     - COUNT is held inside a Verilog wrapper around pd_logic (tb/pd_logic_cosim.sv), read 1 ns after
+       DONE rises, and d_cosim's delay is 30 ns, no shorter than any bench's largest step, so no output
+       cuts a step. The price is a 30 ns latency of every output, the PRE stop's too (31.4 ns against
+       the comparator's 0.3 us lag). Every run fails on any ngspice error line.
+     - conv, model, trim and model_temp, CI; make cosim-demo; design failure 49.
+   * - M10
+     - A trim run took up to 131 s, so the trim row and its planted fault (180 runs) set CI's length.
+     - medium
+     - The trim leaves out the block runs' temperature points, which a model at 27 C does not use, and
+       the unused default-code point; the model conversions are faster with COUNT held in the wrapper.
+       Model sessions run pinned to one CPU, which d_cosim's hand-overs to Icarus need on a machine
+       with idle cores (0.8 against 2.7 s a conversion). tt meets the 30 s aim; ss_cold and ff_hot,
+       with block runs at two supplies, do not.
+     - trim and fault_trim_bits, CI; design failures 50 and 51; signoff/pending.

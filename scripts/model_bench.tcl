@@ -78,14 +78,14 @@ proc ::bench::main {argv} {
     set temp $::env(SIGNOFF_TEMP)
     set with_transistors [expr {"--no-transistors" ni $argv}]
 
-    # transistors in the background, on a thread of their own
+    # transistors in the background, on a CPU of their own
     if {$with_transistors} {
         set deck [transistor_deck $dir]
         ::pdmodel::spiceinit $dir
         set tlog [file join $dir transistor_run.log]
         ::pdmodel::say "whole-circuit conversion on transistors started: $deck"
         set t_tr [clock seconds]
-        set tpid [exec sh -c "cd '$dir' && ngspice -b '$deck' > '$tlog' 2>&1; echo \$? > '$dir/transistor_run.rc'" &]
+        set tpid [exec sh -c "cd '$dir' && [::pdmodel::pin_prefix]ngspice -b '$deck' > '$tlog' 2>&1; echo \$? > '$dir/transistor_run.rc'" &]
     }
 
     # block runs and the model conversion

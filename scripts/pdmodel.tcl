@@ -246,6 +246,74 @@ proc ::pdmodel::model_deck {dir m temp} {
     return $path
 }
 
+# CPU numbers of a list such as "0-3,6"
+proc ::pdmodel::cpu_list {text} {
+    set out {}
+    foreach part [split [string trim $text] ,] {
+        if {[regexp {^(\d+)-(\d+)$} $part -> a b] && $a <= $b} {
+            for {set c $a} {$c <= $b} {incr c} { lappend out $c }
+        } elseif {[regexp {^\d+$} $part]} {
+            lappend out $part
+        } else {
+            error "cpu list: '$text'"
+        }
+    }
+    return $out
+}
+
+# The CPU for a model session. d_cosim runs Icarus in a thread of its own and hands over to it at every
+# carrier edge; on two cores, with idle cores waking for each hand-over, a conversion took 2.2 to 3.1 s,
+# on one core 0.8 to 0.9 s. Of the CPUs that this process may use (ALLOWED), the one that the fewest
+# other pinned sessions hold (USED, a dict of CPU to count), first from CURRENT on, the CPU this process
+# runs on, so that runs that start together pick different ones.
+proc ::pdmodel::pick_cpu {allowed used current} {
+    if {[llength $allowed] == 0} { error "pick_cpu: no CPU allowed" }
+    set k [lsearch -exact $allowed $current]
+    if {$k < 0} { set k 0 }
+    set order [concat [lrange $allowed $k end] [lrange $allowed 0 [expr {$k - 1}]]]
+    set best [lindex $order 0]
+    foreach c $order {
+        set n [expr {[dict exists $used $c] ? [dict get $used $c] : 0}]
+        set nb [expr {[dict exists $used $best] ? [dict get $used $best] : 0}]
+        if {$n < $nb} { set best $c }
+    }
+    return $best
+}
+
+# The CPU for this process's next session from /proc: its allowed CPUs, those of running ngspice
+# processes pinned to one CPU, and the CPU it runs on. Empty where /proc does not tell.
+proc ::pdmodel::session_cpu {} {
+    if {[catch {
+        regexp -line {^Cpus_allowed_list:\s*(\S+)} [read_text /proc/[pid]/status] -> list
+        set allowed [cpu_list $list]
+        set stat [read_text /proc/[pid]/stat]
+        set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
+        set current [lindex $fields 36]
+    }]} { return "" }
+    set used [dict create]
+    foreach dir [glob -nocomplain -directory /proc {[0-9]*}] {
+        if {[catch {
+            if {[string trim [read_text $dir/comm]] eq "ngspice"} {
+                regexp -line {^Cpus_allowed_list:\s*(\S+)} [read_text $dir/status] -> list
+                set cpus [cpu_list $list]
+                if {[llength $cpus] == 1} { dict incr used [lindex $cpus 0] }
+            }
+        }]} { continue }
+    }
+    return [pick_cpu $allowed $used $current]
+}
+
+# The command prefix that pins an ngspice session with d_cosim to one CPU (session_cpu), or nothing
+# where /proc gives none.
+proc ::pdmodel::pin_prefix {} {
+    set cpu [session_cpu]
+    if {$cpu eq ""} {
+        say "ngspice session on any CPU: /proc gave no CPU to pin it to"
+        return ""
+    }
+    return "taskset -c $cpu "
+}
+
 # A model session: ngspice through a pipe, so that the caller can choose each conversion from the
 # counts before it (a binary search of the code) in Tcl, where the search is tested. Returns a handle
 # for convert and session_close.
@@ -254,7 +322,7 @@ proc ::pdmodel::session_open {dir m {temp ""}} {
     set deck [model_deck $dir $m $temp]
     set log [open [file join $dir model_run.log] w]
     spiceinit $dir
-    set pipe [open |[list sh -c "cd '$dir' && exec stdbuf -oL ngspice -p" 2>@1] r+]
+    set pipe [open |[list sh -c "cd '$dir' && exec [pin_prefix]stdbuf -oL ngspice -p" 2>@1] r+]
     fconfigure $pipe -buffering line
     set s [dict create pipe $pipe log $log vdd [dict get $m vdd] t_now 0 n 0 started 0]
     send $s "source $deck"

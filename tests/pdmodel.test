@@ -63,6 +63,27 @@ test deck-1 {a model without temperature terms is not run at another temperature
     ::pdmodel::model_deck [file join [::tcltest::temporaryDirectory]] $m 70
 } -returnCodes error -match glob -result {*hold at 27 C, not at 70 C*}
 
+test cpu-1 {a CPU list with ranges and single CPUs} -body {
+    ::pdmodel::cpu_list "0-3,6,8-9"
+} -result {0 1 2 3 6 8 9}
+
+test cpu-2 {a garbled CPU list fails} -body {
+    ::pdmodel::cpu_list "0-3,x"
+} -returnCodes error -match glob -result {*cpu list*}
+
+test cpu-3 {an idle machine: the session stays on the CPU it runs on} -body {
+    ::pdmodel::pick_cpu {0 1 2 3} {} 2
+} -result 2
+
+test cpu-4 {a CPU held by another session is passed over, from the current one on} -body {
+    list [::pdmodel::pick_cpu {0 1 2 3} {2 1} 2] [::pdmodel::pick_cpu {0 1 2 3} {2 1 3 1} 2] \
+        [::pdmodel::pick_cpu {0 1 2 3} {0 1 1 1 2 1 3 1} 2]
+} -result {3 0 2}
+
+test cpu-5 {a current CPU outside the allowed ones starts from the first} -body {
+    ::pdmodel::pick_cpu {4 5} {4 2} 0
+} -result 5
+
 test params-1 {supply terms from the other point, in both orders} -body {
     set raw [case_raw]
     set a [::pdmodel::point_params $raw p0]

@@ -17,7 +17,7 @@ the project's shared documents.
 
 ## Block diagram
 
-    CLK ─1 kΩ─► clock buffer ─► pd_logic (SystemVerilog: sequencer, 13-bit phase timer, two-flop
+    CLK (carrier) ──────────►   pd_logic (SystemVerilog: sequencer, 13-bit phase timer, two-flop
     RST_N, START ───────────►   synchroniser, 12-bit saturating counter) ─► COUNT[11:0], DONE, ERR, READY
                                       │ S0..S4 (kit buffers)            ▲ cmp (kit buffer)
       ┌───────────────────────────────▼─────────────────────────────────┼──────────────────────────┐
@@ -46,7 +46,7 @@ COUNT[11:0], DONE, ERR, READY. The datasheet describes each pin, the sequence an
 
 Every figure says whether it comes from the schematic or the extracted layout (the core and the amplifier
 are extracted in every configuration; "extracted" below means those two, with the other blocks as
-schematic; "model" is the behavioural model). *CI* is the sign-off of commit f7b5909 in .ci/run on a
+schematic; "model" is the behavioural model). *CI* is the sign-off of commit a43f5e5 in .ci/run on a
 clean clone; *sim* is `signoff sim signoff/pitch_dew.toml BENCH --corner C` from the project's root
 after `make all`.
 
@@ -61,21 +61,21 @@ after `make all`.
 | startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI |
 | ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0003% | +0.0015% | −0.0009% | extracted; CI (worst of 30 samples) |
 | count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2721 | | | extracted; CI |
-| count_corners: the same at every corner (1968.4 to 3617.6) | 2721 | 3009 | 2414 | extracted; CI |
-| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.353 (−0.35) | 0.339 (−0.34) | 0.203 (−0.20) | extracted; CI (signed shift in brackets) |
-| split_shift (project's row): shift of the interval, C_p1 alone halved (at most 2 counts) | 0.502 (+0.50) | 1.017 (+1.02) | 0.380 (+0.38) | extracted; CI (signed shift in brackets) |
-| V_X − V_Y after EQ, nominal / C_p1 halved (design budget 50 µV) | 0.03 / −10.1 µV | −0.03 / −4.5 µV | 0.11 / −23.4 µV | extracted; CI |
-| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 10.43 µA | 9.18 µA | 12.03 µA | extracted; CI, average from the transient |
+| count_corners: the same at every corner (1968.4 to 3617.6) | 2721 | 3009 | 2415 | extracted; CI |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.203 (−0.20) | 0.312 (−0.31) | 0.244 (−0.24) | extracted; CI (signed shift in brackets) |
+| split_shift (project's row): shift of the interval, C_p1 alone halved (at most 2 counts) | 0.515 (+0.52) | 1.044 (+1.04) | 0.556 (+0.56) | extracted; CI (signed shift in brackets) |
+| V_X − V_Y after EQ, nominal / C_p1 halved (design budget 50 µV) | 0.05 / −12.9 µV | −0.02 / −6.2 µV | 0.14 / −26.0 µV | extracted; CI |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 10.43 µA | 9.18 µA | 12.02 µA | extracted; CI, average from the transient |
 | comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 534 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, datasheet) |
 | logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (64 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
 | pd_bgr_core and pd_bgr_ea drawn: DRC, LVS, their row at every corner, planted fault | SIGNOFF PASS each | | | extracted; CI (pd_bgr_core.toml, pd_bgr_ea.toml) |
-| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.26% (2714 against 2721) | 0.23% (3002 against 3009) | 0.25% (2408 against 2414) | model and extracted; CI (model bench) |
+| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.26% (2714 against 2721) | 0.23% (3002 against 3009) | 0.29% (2408 against 2415) | model and extracted; CI (model bench) |
 | trim: count after the production trim, worst of 30 samples and C0 of 0.85, 1.00 and 1.15 (±1.5%) | +1.09% | +1.05% | −1.28% | model; CI (doc/trim.md) |
-| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 3.53%, unmet | | | model; CI (doc/temperature.md for every corner) |
+| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 3.57%, unmet | | | model; CI (doc/temperature.md for every corner) |
 | flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 51.06 ns; 0.102 ns | | | stock OpenROAD flow; CI |
 | flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
 | gates_bench, gates_reset, routed_gates_bench, routed_gates_reset (project's rows): the logic bench on the synthesised and the routed netlist (0 failed checks, 0 unknown outputs) | 0, 0; 0, 0 | | | Icarus with the kit's functional cell models; CI |
-| energy of one conversion, START to DONE, both supplies | 10.2 nJ | 8.9 nJ | 12.2 nJ | extracted; CI (model bench) |
+| energy of one conversion, START to DONE, both supplies | 10.0 nJ | 8.8 nJ | 11.5 nJ | extracted; CI (model bench) |
 | count noise, an estimate from .noise (no row) | 1.49 | 1.58 | 1.42 counts rms | extracted; `make noise` |
 
 The block benches (ichg, cmp, sw) and the figures at the four crossings of the supply, temperature and
@@ -85,23 +85,25 @@ process ranges are tabled in the datasheet, section "Operating conditions".
 
 | run | wall time | source |
 |---|---|---|
-| signoff run signoff/pd_bgr_core.toml | 32 s | CI |
-| signoff run signoff/pd_bgr_ea.toml | 32 s | CI |
-| signoff run signoff/pitch_dew.toml | over 96 min, unfinished when this was written | CI; set by conv, three whole-circuit conversions at each corner side by side, and then the planted faults, which start once every bench has ended |
-| .ci/run, whole | over 96 min, unfinished when this was written (79.7 min on commit b3bb973) | CI, on 8 cores |
-| conv, three conversions and the 151 µs wait for READY, each corner on one thread | ff_hot 83.6 min, ss_cold about 95 min, tt over 95 min (77.1, 78.7 and 62.7 min alone on b3bb973) | CI, beside the model bench and the trim |
-| model bench: block runs, one model conversion, one whole-circuit conversion on transistors | tt 43.0, ss_cold 42.7, ff_hot 37.4 min | CI, the three corners side by side |
-| one model conversion with the wait for READY, one thread | 1.9 to 2.1 s | CI (model bench) |
-| trim, one corner and sample: block runs at two supplies and 17 to 22 model conversions | 47.5 to 130.9 s, 87 s on average | CI, 90 runs |
-| flow bench: the stock flow and the gate-level benches | 2.1 min (the flow 1.6 min on two cores) | CI |
+| signoff run signoff/pd_bgr_core.toml | 29 s | CI on a43f5e5 |
+| signoff run signoff/pd_bgr_ea.toml | 34 s | CI on a43f5e5 |
+| signoff run signoff/pitch_dew.toml | 43.7 min: every bench 13.6 min, then the planted faults 30.1 min | CI on a43f5e5 |
+| .ci/run, whole | 43.8 min (over 120 min on 630bbe2, 79.7 min on b3bb973) | CI on a43f5e5, 8 cores |
+| conv, three conversions and the 151 µs wait for READY, each corner on one thread | tt 4.2, ss_cold 4.5, ff_hot 3.7 min (77 to over 95 min on f7b5909) | CI on a43f5e5, beside the other benches |
+| model bench: block runs, one model conversion, one whole-circuit conversion on transistors | tt 1.7, ss_cold 1.8, ff_hot 1.5 min | CI on a43f5e5 |
+| one model conversion, one thread | 0.9 to 2.9 s; 0.7 to 0.9 s with the session pinned to one CPU | CI on a43f5e5 (model bench and trim); sim trim on the tree after a43f5e5 |
+| trim, one corner and sample | tt 27.8 to 35.2 s (31.2 on average); ss_cold 44.1 to 59.4 s (50.7); ff_hot 39.7 to 52.0 s (46.3) | CI on a43f5e5, the row's 90 runs |
+| trim under the planted fault, four runs at a time | 57 to 107 s: model conversions of 2.3 to 3.6 s with idle cores | CI on a43f5e5 |
+| flow bench: the stock flow and the gate-level benches | 1.9 min | CI on a43f5e5 |
 
-A whole-circuit conversion takes about 23 minutes on one ngspice thread, against the 5 minutes aimed at:
-the carrier's edges set about 34 time points a cycle, and the extracted core (303 resistor units and
-1,562 coupling capacitors) makes each point dearer. KLU was about a fifth faster but solved MEAS wrongly at
-ff_hot (design failure 39), and device bypass corrupts the operating point; both were dropped. A model
-conversion takes about 2 s, against the 10 s aimed at. A trim run misses its 30 s aim: the block runs'
-sweep of the trim groups falls back to gmin stepping at each point on the extracted core. The unmet aims
-stand in signoff/pending.
+A whole-circuit conversion takes about a minute on one thread: the 13.56 MHz carrier is a digital
+clock inside the logic's wrapper, so it sets no time points, and COUNT is held between conversions
+(design failures 48 and 49). The plan's 5 minutes are met. A model conversion hands over to Icarus at
+every carrier edge; across cores, with idle cores waking for each hand-over, it took about three times
+as long as on one, so every model session is now pinned to the CPU that the fewest other sessions hold
+(scripts/pdmodel.tcl, session_cpu). A trim run meets its 30 s aim at tt but not at ss_cold and ff_hot,
+which take block runs at two supplies. CI misses its 30 minutes; the unmet aims stand in
+signoff/pending.
 
 ## Commands
 
@@ -126,7 +128,8 @@ stand in signoff/pending.
     make plots         # the datasheet's plots into doc/plots/ (needs gnuplot; PLOTS= picks them)
 
 `.ci/run` installs what the project uses, calls `make test` and ends with 'N passed, N failed'.
-`make plots` needs gnuplot (Debian's gnuplot-nox); CI does not make plots.
+`make plots` needs gnuplot (Debian's gnuplot-nox), which .ci/run installs for the plot script's tests;
+CI makes no plots for doc/.
 `$PYTHON_EXE scripts/layout_png.py pd_bgr_core pd_bgr_ea` renders the layout pictures in doc/ from the
 built GDS.
 

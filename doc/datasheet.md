@@ -8,7 +8,7 @@ trim, and it ignores the sensor's parasitic capacitances to ground. The IP is bu
 
 ## Block diagram
 
-    CLK ─1 kΩ─► clock buffer ─► pd_logic (sequencer, 13-bit phase timer, two-flop synchroniser,
+    CLK (carrier) ──────────►   pd_logic (sequencer, 13-bit phase timer, two-flop synchroniser,
     RST_N, START ───────────►   12-bit saturating counter) ─► COUNT[11:0], DONE, ERR, READY
                                       │ S0..S4 (kit buffers)            ▲ cmp (kit buffer)
       ┌───────────────────────────────▼─────────────────────────────────┼──────────────────────────┐
@@ -45,7 +45,9 @@ The comparator's offset moves both crossings alike and only scales the gain. Its
 in full: PRE overcharges X and Y for the comparator's lag t_d, and the interval gains
 t_d C_p2 / (C_p1 + C_p2), which moves when the parasitics split unevenly. The comparator is therefore
 built for a short lag (about 0.3 us) rather than a small offset, and EQ keeps the switches' on-resistance
-out of the voltage that C_RH holds after PRE.
+out of the voltage that C_RH holds after PRE. At the split that the sensor is built for (C_p1 = C_p2)
+halving both parasitics shifts the count by 0.2 to 0.3; C_p1 halved alone by 0.5 to 1.0, and a 4:1
+split by up to 2.1 counts at ss_cold (doc/split_sweep.md, make sweep-split on 3dbff20, transistors).
 
 ## Pins
 
@@ -178,7 +180,7 @@ mismatch and C0 within ±15%.
 
 Every figure names the kind of netlist it comes from: *model* (the behavioural model), *schematic*, or
 *extracted* (the core and the amplifier extracted from their layouts, every other block schematic).
-*CI* is the sign-off of commit f7b5909 in .ci/run on a clean clone; *sim* is `signoff sim
+*CI* is the sign-off of commit a43f5e5 in .ci/run on a clean clone; *sim* is `signoff sim
 signoff/pitch_dew.toml BENCH --corner C` on the same sources. The limits are the specification's.
 
 | row (limit) | tt | ss_cold | ff_hot | source, run |
@@ -192,21 +194,21 @@ signoff/pitch_dew.toml BENCH --corner C` on the same sources. The limits are the
 | startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI |
 | ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0003% | +0.0015% | −0.0009% | extracted; CI (worst of 30 samples) |
 | count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2721 | | | extracted; CI |
-| count_corners: the same at every corner (1968.4 to 3617.6) | 2721 | 3009 | 2414 | extracted; CI |
-| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.353 (−0.35) | 0.339 (−0.34) | 0.203 (−0.20) | extracted; CI (signed shift in brackets) |
-| split_shift (project's row): shift of the interval, C_p1 alone halved (at most 2 counts) | 0.502 (+0.50) | 1.017 (+1.02) | 0.380 (+0.38) | extracted; CI (signed shift in brackets) |
-| V_X − V_Y after EQ, nominal / C_p1 halved (design budget 50 µV) | 0.03 / −10.1 µV | −0.03 / −4.5 µV | 0.11 / −23.4 µV | extracted; CI |
-| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 10.43 µA | 9.18 µA | 12.03 µA | extracted; CI, average from the transient |
+| count_corners: the same at every corner (1968.4 to 3617.6) | 2721 | 3009 | 2415 | extracted; CI |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.203 (−0.20) | 0.312 (−0.31) | 0.244 (−0.24) | extracted; CI (signed shift in brackets) |
+| split_shift (project's row): shift of the interval, C_p1 alone halved (at most 2 counts) | 0.515 (+0.52) | 1.044 (+1.04) | 0.556 (+0.56) | extracted; CI (signed shift in brackets) |
+| V_X − V_Y after EQ, nominal / C_p1 halved (design budget 50 µV) | 0.05 / −12.9 µV | −0.02 / −6.2 µV | 0.14 / −26.0 µV | extracted; CI |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 10.43 µA | 9.18 µA | 12.02 µA | extracted; CI, average from the transient |
 | comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 534 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, see Operating conditions) |
 | logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (64 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
 | pd_bgr_core and pd_bgr_ea drawn: DRC, LVS, their row at every corner, planted fault | SIGNOFF PASS each | | | extracted; CI (pd_bgr_core.toml, pd_bgr_ea.toml) |
-| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.26% (2714 against 2721) | 0.23% (3002 against 3009) | 0.25% (2408 against 2414) | model and extracted; CI (model bench) |
+| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.26% (2714 against 2721) | 0.23% (3002 against 3009) | 0.29% (2408 against 2415) | model and extracted; CI (model bench) |
 | trim: count after the production trim, worst of 30 samples and C0 of 0.85, 1.00 and 1.15 (±1.5%) | +1.09% | +1.05% | −1.28% | model; CI (doc/trim.md) |
-| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 3.53%, unmet | | | model; CI (doc/temperature.md for every corner) |
+| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 3.57%, unmet | | | model; CI (doc/temperature.md for every corner) |
 | flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 51.06 ns; 0.102 ns | | | stock OpenROAD flow; CI |
 | flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
 | gates_bench, gates_reset, routed_gates_bench, routed_gates_reset (project's rows): the logic bench on the synthesised and the routed netlist (0 failed checks, 0 unknown outputs) | 0, 0; 0, 0 | | | Icarus with the kit's functional cell models; CI |
-| energy of one conversion, START to DONE, both supplies | 10.2 nJ | 8.9 nJ | 12.2 nJ | extracted; CI (model bench) |
+| energy of one conversion, START to DONE, both supplies | 10.0 nJ | 8.8 nJ | 11.5 nJ | extracted; CI (model bench) |
 | count noise, an estimate from .noise (no row) | 1.49 | 1.58 | 1.42 counts rms | extracted; `make noise` |
 
 ## Curves
@@ -268,7 +270,8 @@ counts. Average several conversions where you need a finer reading. The largest 
 error amplifier's NMOS devices (mostly flicker noise), which reach V_REF about 7.7 times over, and from
 the comparator's followers and loads.
 
-One conversion draws 10.2 nJ at tt, 8.9 nJ at ss_cold, 12.2 nJ at ff_hot from both supplies, from START to DONE, on transistors (CI, model bench).
+One conversion draws 10.0 nJ at tt, 8.8 nJ at ss_cold, 11.5 nJ at ff_hot from both supplies, from START to DONE, on transistors (CI
+on a43f5e5, model bench).
 
 ## Behavioural model
 
@@ -284,11 +287,15 @@ The model (model/, Verilog-A compiled by OpenVAF) has one file a block:
 Its parameters come from block runs of the transistor blocks, in ngspice on the very netlist that the
 sign-off gives each corner and mismatch sample (scripts/pdmodel.tcl): V_REF, the current of code 00000
 and what each trim group adds at 0.6 V, the output resistance from 0.2 to 1.0 V, the comparator's offset
-and lag from two short ramps, and V_REF and the charge current at 0, 35 and 70 °C. The model runs beside
-the same compiled logic through d_cosim (Icarus). Its wrapper (benches/lib/model_logic.spice) differs
-from the transistor benches' in two ways that set the time step: the carrier is a digital clock, and
-COUNT passes latches that open while DONE is high. A conversion takes about 1.8 s on one thread with the
-151 µs wait for READY, against about 23 minutes on transistors.
+and lag from two short ramps, and V_REF and the charge current at 0, 35 and 70 °C (the model bench;
+the trim, whose model runs at 27 °C only, leaves the temperature points out). The model runs beside the
+same compiled logic through d_cosim (Icarus), in the wrapper that the transistor benches use too
+(benches/lib/pd_logic_cosim.spice): the carrier is a digital clock inside it, COUNT is held from one
+DONE to the next inside the compiled wrapper (tb/pd_logic_cosim.sv), and every output of the logic
+reaches the analog blocks 30 ns after its edge, no less than the largest time step, so that no output
+cuts a step that the logic has already run through (design failure 49). A model conversion takes about
+0.8 s on one thread at tt in a trim run (0.8 to 2.6 s beside seven other runs), against about a minute
+on transistors.
 
 Each block-run point runs in an ngspice session of its own, on the same netlist and seed, so every point
 of a sample sees the same mismatch draw. A second operating point in one session started from the first
@@ -300,7 +307,7 @@ within 0.03% at tt, ss_cold and ff_hot (sim bgr_step, outside CI).
 |---|---|---|---|
 | tt | 2714 | 2721 | 0.26% |
 | ss_cold | 3002 | 3009 | 0.23% |
-| ff_hot | 2408 | 2414 | 0.25% |
+| ff_hot | 2408 | 2415 | 0.29% |
 
 ## Logic implementation
 

@@ -160,6 +160,34 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     that no current in the circuit can make. The same deck with the default solver charged X from 0.40 V
     to 0.475 V by 490 us; with KLU and gear integration X fell to 0.365 V. Fix: conv and split_sweep
     drop KLU.
+48. **CI ran past its 120 minutes** (the system's CI of commit 630bbe2; conv took 77 to over 95 min a
+    corner on f7b5909). Cause: a whole-circuit conversion took about 23 minutes on one thread, for the
+    carrier through 1 kOhm, a pad and a kit clock buffer on transistors set about 34 time points a cycle,
+    and every toggle of COUNT's pins through the output bridges set more. Fix: the transistor benches
+    share the model's logic wrapper, with the carrier a digital clock inside it: one conversion with the
+    wait for READY took 66 s at tt (a scratch copy of conv's deck: count 2721, interval 2720.35 counts,
+    idd 10.43 uA, as on the analog carrier), and conv's three conversions take about 4.5 min a corner
+    (sim conv on 3dbff20, three corners beside the model bench). A triangle carrier, analog but with
+    breakpoints only at its corners, took ten times as long. conv now runs at the project's reltol of
+    1e-4 (1e-3 before, to save carrier points): parasitic_shift 0.20 / 0.31 / 0.24 and split_shift 0.52 /
+    1.04 / 0.56 counts at tt / ss_cold / ff_hot; at 1e-3 the same deck gave 0.35 and 0.42 at tt.
+49. **The Icarus shim reported time running backwards** in the transistor conversions once the carrier
+    was digital (conv, 1 to 16 'Error: time reversal' lines a corner; signoff refused the runs). Cause:
+    d_cosim runs the logic when ngspice accepts a step; an output that the logic made earlier in the step
+    than d_cosim's delay cuts the step back to it, and where the cut step failed (at the comparator's
+    edge, at a phase change, in the supply's ramp) ngspice went on from before the logic's time. An input
+    that changes in that gap is dropped as an event in the past. Tried, each on conv's deck: a delay of
+    1 ns (4 left at tt), 1 ns output edges (0 at tt), COUNT held 50 ns after DONE in XSPICE latches (9 at
+    ss_cold, 6 at ff_hot at reltol 1e-4), itl4 = 50 (9 at ss_cold), COUNT held inside a Verilog wrapper
+    (0 / 1 / 1), read 1 ns after DONE's rise so that it does not race the count's reset at START (0 at
+    ss_cold and ff_hot, but the model bench's transistor conversion still had them at tt, 5 us after
+    START, and at ff_hot, at the carrier's first edge in the supply's ramp). Fix: the Verilog wrapper
+    (tb/pd_logic_cosim.sv) and a d_cosim delay of 30 ns, no shorter than the largest step of any bench
+    on the wrapper (20 ns on transistors, 30 ns on the model), so that no output ever cuts a step. The
+    logic's outputs now reach the analog blocks 30 ns after its edge; the PRE stop follows the comparator's
+    rise by 31.4 ns (make cosim-demo; 1.9 ns at a delay of 1 ns), beside the comparator's own lag of
+    about 0.3 us. No run since has printed the error (conv, model, trim and split_sweep at every corner, sim on
+    3dbff20; every bench in CI on a43f5e5).
 
 ## Behavioural model and trim
 
@@ -191,6 +219,27 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     solution. Fix: each point runs in a session of its own on the same netlist and seed, so it sees the
     same mismatch draw. A transient of the running reference through supply steps (bgr_step) stays
     within 0.03% of V_REF at every corner, so the state is not reached from operation.
+50. **A trim run took 47.5 to 130.9 s** (CI on f7b5909) against the 30 s aimed at. Causes: the block
+    runs (26 to 30 s a supply: each point of the `dc` over the trim groups falls back to gmin stepping on
+    the extracted core, about 1.2 s a point, and the temperature points cost three operating points
+    more), and model conversions of about 1.8 s, whose COUNT latches in XSPICE made events every carrier
+    cycle. Neither 1 GOhm on the charge source's DUMP nor 1e12 or 1e15 Ohm of rshunt, itl1 and itl2 of
+    1000, reltol 1e-3 or abstol 1e-13 let the operating point converge without gmin stepping; KLU gave a
+    charge current of -4.5 nA at one point, and gminsteps = 0 or an operating point by transient landed
+    at false states (0.43 and 2.05 uA). Fix: the trim, whose model runs at 27 C only, leaves the
+    temperature points out (the model refuses another temperature without them), the sweep drops the
+    default-code point that no figure read, and COUNT is held inside the logic's Verilog wrapper: 26.5 s
+    a run at tt, 0.78 s a conversion (sim trim on 3dbff20). ss_cold and ff_hot run block runs at two
+    supplies and still take 52 to 86 s; the aim stands in signoff/pending.
+51. **The planted trim fault took 30 minutes of CI** (CI on a43f5e5; the same trim runs took 31 to 51 s
+    on average in the bench phase, 62 to 88 s under the fault). Cause: model conversions of 2.3 to 3.6 s
+    against 0.8 to 1.0 s: d_cosim hands over to Icarus, which runs in a thread of its own, at every
+    carrier edge, and with four runs on eight cores each hand-over woke an idle core (1.1 million futex
+    calls for two conversions); with eight runs on eight cores the threads met on busy cores. The same
+    two conversions took 2.2 and 3.1 s on any CPU and 0.9 and 0.8 s pinned to one. Fix: each model
+    session, and the model bench's whole-circuit conversion, runs pinned to the allowed CPU that the
+    fewest other pinned ngspice sessions hold, counted from the one the bench runs on; 0.72 to 0.93 s a
+    conversion with four or six runs at once (sim trim on the tree after a43f5e5).
 
 ## Noise
 

@@ -4,17 +4,17 @@ Each die is trimmed at 1.8 V and 27 C at the known point of 30% RH: a count with
 
 | Corner | Samples | C0 factor | Worst (%) | Mean (%) | Sigma (%) |
 |---|---|---|---|---|---|
-| tt | 30 | 0.85 | +1.090 | -0.009 | 0.733 |
-| tt | 30 | 1.00 | -0.940 | +0.016 | 0.549 |
-| tt | 30 | 1.15 | -0.827 | -0.100 | 0.43 |
-| tt | 30 | all | +1.090 | -0.031 | 0.58 |
-| ss_cold | 30 | 0.85 | +1.053 | -0.148 | 0.552 |
-| ss_cold | 30 | 1.00 | -0.902 | -0.035 | 0.569 |
-| ss_cold | 30 | 1.15 | -0.677 | -0.040 | 0.374 |
-| ss_cold | 30 | all | +1.053 | -0.074 | 0.503 |
-| ff_hot | 30 | 0.85 | -1.278 | -0.174 | 0.808 |
-| ff_hot | 30 | 1.00 | +1.090 | +0.202 | 0.688 |
-| ff_hot | 30 | 1.15 | -0.977 | +0.099 | 0.532 |
-| ff_hot | 30 | all | -1.278 | +0.042 | 0.696 |
+| tt | 30 | 0.85 | +1.090 | -0.001 | 0.735 |
+| tt | 30 | 1.00 | -0.940 | +0.024 | 0.547 |
+| tt | 30 | 1.15 | -0.827 | -0.091 | 0.43 |
+| tt | 30 | all | +1.090 | -0.023 | 0.58 |
+| ss_cold | 30 | 0.85 | +1.053 | -0.134 | 0.55 |
+| ss_cold | 30 | 1.00 | -0.865 | -0.024 | 0.565 |
+| ss_cold | 30 | 1.15 | -0.639 | -0.031 | 0.376 |
+| ss_cold | 30 | all | +1.053 | -0.063 | 0.501 |
+| ff_hot | 30 | 0.85 | -1.278 | -0.168 | 0.805 |
+| ff_hot | 30 | 1.00 | +1.090 | +0.143 | 0.701 |
+| ff_hot | 30 | 1.15 | +0.977 | +0.113 | 0.537 |
+| ff_hot | 30 | all | -1.278 | +0.029 | 0.696 |
 
-Made by `signoff run signoff/pitch_dew.toml in CI (.ci/run on a clean clone of commit f7b5909)` at commit f7b5909 with uncommitted changes; the data are in build/trim_sweep.txt and build/plots/trim_error.txt.
+Made by `signoff run signoff/pitch_dew.toml in .ci/run` at commit a43f5e5; the data are in build/trim_sweep.txt and build/plots/trim_error.txt.
