@@ -231,8 +231,8 @@ proc ::sweeps::table_temperature {run_folder command} {
 
     # plot file at tt, and every corner side by side
     set run "# run: $command, model, code trimmed at 1.8 V and 27 C, held"
-    set tt [list $run "# corner: tt" "temp_c count"]
-    foreach row [dict get $data tt rows] { lappend tt "[lindex $row 0] [lindex $row 1]" }
+    set tt [list $run "# corner: tt" "temp_c count error_pct"]
+    foreach row [dict get $data tt rows] { lappend tt [join [lrange $row 0 2] " "] }
     write build/plots/count_temp.txt [join $tt \n]\n
     set all [list $run "# error_pct: count against the count at 27 C at the same corner" \
         "temp_c [join [lmap c $corners { string cat count_$c " " error_pct_$c }] " "]"]

@@ -96,11 +96,11 @@ test temperature-1 {temperature table: drift over the count at 27 C, each corner
         [regexp {\| ff_hot \| 01100 \| 2.256 \|} $md] [regexp {\| 27 \| 2660 \| 0.000 \| 2650 \|} $md]
 } -result {1 1 1 1}
 
-test temperature-2 {temperature plot file: typical alone, temperature and count} -setup { set out [scratch] } -body {
+test temperature-2 {temperature plot file: typical alone, temperature, count and error, as the plot reads} -setup { set out [scratch] } -body {
     ::sweeps::table_temperature [file join $cases trim_temp] "make temperature"
     set lines [split [string trim [text_of [file join $out build plots count_temp.txt]]] \n]
     list [lindex $lines 2] [lindex $lines 3] [llength $lines]
-} -result {{temp_c count} {0 2696} 6}
+} -result {{temp_c count error_pct} {0 2696 1.3534} 6}
 
 test temperature-3 {a missing corner stops the table} -setup { set out [scratch] } -body {
     ::sweeps::table_temperature [file join $cases trim_temp tt] "make temperature"
