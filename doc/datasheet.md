@@ -216,9 +216,11 @@ signoff/pitch_dew.toml BENCH --corner C` on the same sources. The limits are the
 The plots are made by `make plots` (scripts/plots.tcl, gnuplot) from the files that the runs named in
 each caption leave in their run folders.
 
-The count over 0 to 100% RH at tt, on the model with the trimmed code 01110 (`make transfer`). The span
-is 105 counts, and the count stays within 0.7 counts of the straight line through its ends; the table
-is in doc/transfer.md.
+The count over 0 to 100% RH at tt, on the model with the trimmed code 01110 (`make transfer` on
+0cde815). The span is 105 counts, and the count stays within 0.5 counts of the straight line through its
+ends, its quantisation; the measured interval strays from its own line by up to 0.9 counts (0.68 in the
+record before the logic's 30 ns output delay; the cause is not isolated). The table is in
+doc/transfer.md.
 
 ![transfer](plots/transfer.png)
 
@@ -227,12 +229,14 @@ V_REF against temperature at the three corners, extracted (sim bgr_tc at tt, ss_
 ![V_REF against temperature](plots/vref_temp.png)
 
 The trimmed count's error over the 30 mismatch samples and the three sensors (C0 at 0.85, 1.00 and 1.15
-of nominal) at tt, ss_cold and ff_hot, model (the trim row in CI). The worst is −1.28% at ff_hot; the
+of nominal) at tt, ss_cold and ff_hot, model (the trim row in CI on a43f5e5). The worst is −1.28% at
+ff_hot; the
 table by corner and C0 is in doc/trim.md.
 
 ![trimmed count error](plots/trim_error.png)
 
-The trimmed count against temperature at tt, model (sim model_temp). It rises by 3.5% from 0 to 70 °C:
+The trimmed count against temperature at tt, model (`make temperature` on b7e34a2; 3.57% in CI on
+a43f5e5 as well). It rises by 3.6% from 0 to 70 °C:
 R_out is res_high_po, whose temperature coefficient of +514 ppm/K in the kit's model reaches the count,
 while V_REF and the charge current cancel the rest. The stretch row of 1% is not met. A trim of the
 PTAT-to-CTAT ratio of the charge current is the planned remedy, since the kit has no resistor of opposite
@@ -244,8 +248,8 @@ The bandgap loop's gain and phase at the three corners, extracted (sim bgr_loop)
 
 ![loop gain and phase](plots/loop_gain.png)
 
-One conversion on transistors at tt, from START to DONE (the model bench's whole-circuit conversion,
-sim model at tt): PRE charges X and Y together to V_REF, ELIM grounds Y so that X falls to
+One conversion on transistors at tt, from START to DONE (the model bench's whole-circuit conversion
+in CI on a43f5e5): PRE charges X and Y together to V_REF, ELIM grounds Y so that X falls to
 C_p1 V_REF / (C_p1 + C_RH), and MEAS charges X alone until the comparator rises again.
 
 ![one conversion](plots/conversion.png)

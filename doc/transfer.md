@@ -5,17 +5,17 @@ The count over 0 to 100% RH at nominal C0 (21.54 pF) on the behavioural model at
 | RH (%) | Count, 01101 | Deviation (counts) | Interval deviation (counts) | Count, 01110 | Deviation (counts) | Interval deviation (counts) |
 |---|---|---|---|---|---|---|
 | 0 | 2682 | 0.00 | 0.000 | 2629 | 0.00 | 0.000 |
-| 10 | 2692 | -0.70 | 0.149 | 2640 | 0.50 | -0.203 |
-| 20 | 2703 | -0.40 | 0.163 | 2650 | 0.00 | -0.136 |
-| 30 | 2714 | -0.10 | 0.176 | 2661 | 0.50 | -0.068 |
-| 40 | 2725 | 0.20 | 0.054 | 2671 | 0.00 | -0.136 |
-| 50 | 2735 | -0.50 | 0.068 | 2682 | 0.50 | -0.068 |
-| 60 | 2746 | -0.20 | 0.217 | 2692 | 0.00 | 0.000 |
-| 70 | 2757 | 0.10 | -0.447 | 2703 | 0.50 | 0.339 |
-| 80 | 2767 | -0.60 | -0.298 | 2713 | 0.00 | -0.678 |
-| 90 | 2778 | -0.30 | -0.149 | 2724 | 0.50 | -0.339 |
+| 10 | 2693 | 0.30 | 0.136 | 2640 | 0.50 | 0.027 |
+| 20 | 2703 | -0.40 | 0.000 | 2650 | 0.00 | -0.081 |
+| 30 | 2714 | -0.10 | 0.000 | 2661 | 0.50 | -0.190 |
+| 40 | 2725 | 0.20 | 0.000 | 2671 | 0.00 | -0.163 |
+| 50 | 2736 | 0.50 | 0.136 | 2682 | 0.50 | -0.271 |
+| 60 | 2746 | -0.20 | -0.407 | 2692 | 0.00 | 0.163 |
+| 70 | 2757 | 0.10 | 0.949 | 2703 | 0.50 | -0.895 |
+| 80 | 2768 | 0.40 | -0.271 | 2713 | 0.00 | -0.597 |
+| 90 | 2778 | -0.30 | 1.220 | 2724 | 0.50 | -0.298 |
 | 100 | 2789 | 0.00 | 0.000 | 2734 | 0.00 | 0.000 |
 
 The span from 0 to 100% RH is 107 counts with code 01101 and 105 counts with code 01110.
 
-Made by `make transfer` at commit 6fbdd6e with uncommitted changes; the data are in build/plots/transfer.txt and build/plots/transfer_default.txt.
+Made by `make transfer` at commit 0cde815; the data are in build/plots/transfer.txt and build/plots/transfer_default.txt.
