@@ -388,6 +388,7 @@ The model, the trim, the noise and the logic's flow
      - The trim leaves out the block runs' temperature points, which a model at 27 C does not use, and
        the unused default-code point; the model conversions are faster with COUNT held in the wrapper.
        Model sessions run pinned to one CPU, which d_cosim's hand-overs to Icarus need on a machine
-       with idle cores (0.8 against 2.7 s a conversion). tt meets the 30 s aim; ss_cold and ff_hot,
-       with block runs at two supplies, do not.
+       with idle cores (0.8 against 2.7 s a conversion). CI takes 29.4 min on 4ba29cb. A trim run
+       takes 32 s on average at tt and 46 to 47 s at ss_cold and ff_hot, which take block runs at two
+       supplies: the 30 s aim is not met.
      - trim and fault_trim_bits, CI; design failures 50 and 51; signoff/pending.

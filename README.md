@@ -46,9 +46,9 @@ COUNT[11:0], DONE, ERR, READY. The datasheet describes each pin, the sequence an
 
 Every figure says whether it comes from the schematic or the extracted layout (the core and the amplifier
 are extracted in every configuration; "extracted" below means those two, with the other blocks as
-schematic; "model" is the behavioural model). *CI* is the sign-off of commit a43f5e5 in .ci/run on a
-clean clone; *sim* is `signoff sim signoff/pitch_dew.toml BENCH --corner C` from the project's root
-after `make all`.
+schematic; "model" is the behavioural model). *CI* is the sign-off of commit a43f5e5 in .ci/run (4ba29cb
+gave every figure again) on a clean clone; *sim* is `signoff sim signoff/pitch_dew.toml BENCH --corner C`
+from the project's root after `make all`.
 
 | row (limit) | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
@@ -85,25 +85,25 @@ process ranges are tabled in the datasheet, section "Operating conditions".
 
 | run | wall time | source |
 |---|---|---|
-| signoff run signoff/pd_bgr_core.toml | 29 s | CI on a43f5e5 |
-| signoff run signoff/pd_bgr_ea.toml | 34 s | CI on a43f5e5 |
-| signoff run signoff/pitch_dew.toml | 43.7 min: every bench 13.6 min, then the planted faults 30.1 min | CI on a43f5e5 |
-| .ci/run, whole | 43.8 min (over 120 min on 630bbe2, 79.7 min on b3bb973) | CI on a43f5e5, 8 cores |
-| conv, three conversions and the 151 µs wait for READY, each corner on one thread | tt 4.2, ss_cold 4.5, ff_hot 3.7 min (77 to over 95 min on f7b5909) | CI on a43f5e5, beside the other benches |
-| model bench: block runs, one model conversion, one whole-circuit conversion on transistors | tt 1.7, ss_cold 1.8, ff_hot 1.5 min | CI on a43f5e5 |
-| one model conversion, one thread | 0.9 to 2.9 s; 0.7 to 0.9 s with the session pinned to one CPU | CI on a43f5e5 (model bench and trim); sim trim on the tree after a43f5e5 |
-| trim, one corner and sample | tt 27.8 to 35.2 s (31.2 on average); ss_cold 44.1 to 59.4 s (50.7); ff_hot 39.7 to 52.0 s (46.3) | CI on a43f5e5, the row's 90 runs |
-| trim under the planted fault, four runs at a time | 57 to 107 s: model conversions of 2.3 to 3.6 s with idle cores | CI on a43f5e5 |
-| flow bench: the stock flow and the gate-level benches | 1.9 min | CI on a43f5e5 |
+| signoff run signoff/pd_bgr_core.toml | 29 s | CI on 4ba29cb |
+| signoff run signoff/pd_bgr_ea.toml | 30 s | CI on 4ba29cb |
+| signoff run signoff/pitch_dew.toml | 29.3 min: every bench 14.2 min, then the planted faults 15.1 min (43.7 min on a43f5e5, before the model sessions were pinned) | CI on 4ba29cb |
+| .ci/run, whole | 29.4 min (43.8 min on a43f5e5, over 120 min on 630bbe2, 79.7 min on b3bb973) | CI on 4ba29cb, 8 cores |
+| conv, three conversions and the 151 µs wait for READY, each corner on one thread | tt 4.3, ss_cold 4.4, ff_hot 4.1 min (77 to over 95 min on f7b5909) | CI on 4ba29cb, beside the other benches |
+| model bench: block runs, one model conversion, one whole-circuit conversion on transistors | tt 1.6, ss_cold 1.6, ff_hot 1.5 min | CI on 4ba29cb |
+| one model conversion, one thread, pinned to one CPU | 0.7 to 1.2 s (0.9 to 2.9 s on a43f5e5, unpinned) | CI on 4ba29cb (model bench and trim) |
+| trim, one corner and sample | tt 28.4 to 41.8 s (32.2 on average); ss_cold 42.4 to 55.4 s (47.1); ff_hot 40.5 to 53.9 s (46.1) | CI on 4ba29cb, the row's 90 runs |
+| trim under the planted fault, four runs at a time | tt 24.8 to 32.8 s, ss_cold 41.6 to 58.4 s, ff_hot 37.4 to 46.2 s (57 to 107 s on a43f5e5, unpinned) | CI on 4ba29cb |
+| flow bench: the stock flow and the gate-level benches | 2.0 min | CI on 4ba29cb |
 
 A whole-circuit conversion takes about a minute on one thread: the 13.56 MHz carrier is a digital
 clock inside the logic's wrapper, so it sets no time points, and COUNT is held between conversions
 (design failures 48 and 49). The plan's 5 minutes are met. A model conversion hands over to Icarus at
 every carrier edge; across cores, with idle cores waking for each hand-over, it took about three times
 as long as on one, so every model session is now pinned to the CPU that the fewest other sessions hold
-(scripts/pdmodel.tcl, session_cpu). A trim run meets its 30 s aim at tt but not at ss_cold and ff_hot,
-which take block runs at two supplies. CI misses its 30 minutes; the unmet aims stand in
-signoff/pending.
+(scripts/pdmodel.tcl, session_cpu). CI meets its 30 minutes. A trim run misses its 30 s aim by a few
+seconds at tt and by about half at ss_cold and ff_hot, which take block runs at two supplies; the unmet
+aims stand in signoff/pending.
 
 ## Commands
 

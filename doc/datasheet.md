@@ -179,9 +179,10 @@ mismatch and C0 within ±15%.
 ## Results
 
 Every figure names the kind of netlist it comes from: *model* (the behavioural model), *schematic*, or
-*extracted* (the core and the amplifier extracted from their layouts, every other block schematic).
-*CI* is the sign-off of commit a43f5e5 in .ci/run on a clean clone; *sim* is `signoff sim
-signoff/pitch_dew.toml BENCH --corner C` on the same sources. The limits are the specification's.
+*extracted* (the core and the amplifier extracted from their layouts, every other block schematic). *CI*
+is the sign-off of commit a43f5e5 in .ci/run (4ba29cb gave every figure again) on a clean clone; *sim* is
+`signoff sim signoff/pitch_dew.toml BENCH --corner C` on the same sources. The limits are the
+specification's.
 
 | row (limit) | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|

@@ -239,7 +239,8 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     two conversions took 2.2 and 3.1 s on any CPU and 0.9 and 0.8 s pinned to one. Fix: each model
     session, and the model bench's whole-circuit conversion, runs pinned to the allowed CPU that the
     fewest other pinned ngspice sessions hold, counted from the one the bench runs on; 0.72 to 0.93 s a
-    conversion with four or six runs at once (sim trim on the tree after a43f5e5).
+    conversion with four or six runs at once (sim trim on the tree after a43f5e5). In CI on 4ba29cb the
+    planted fault took 15.1 min (30.1 on a43f5e5) and CI 29.4 min, with the same figures.
 
 ## Noise
 
