@@ -271,11 +271,13 @@ proc ::pdmodel::pick_cpu {allowed used current} {
     set k [lsearch -exact $allowed $current]
     if {$k < 0} { set k 0 }
     set order [concat [lrange $allowed $k end] [lrange $allowed 0 [expr {$k - 1}]]]
-    set best [lindex $order 0]
+    set best ""
     foreach c $order {
         set n [expr {[dict exists $used $c] ? [dict get $used $c] : 0}]
-        set nb [expr {[dict exists $used $best] ? [dict get $used $best] : 0}]
-        if {$n < $nb} { set best $c }
+        if {$best eq "" || $n < $best_n} {
+            set best $c
+            set best_n $n
+        }
     }
     return $best
 }
@@ -284,7 +286,9 @@ proc ::pdmodel::pick_cpu {allowed used current} {
 # processes pinned to one CPU, and the CPU it runs on. Empty where /proc does not tell.
 proc ::pdmodel::session_cpu {} {
     if {[catch {
-        regexp -line {^Cpus_allowed_list:\s*(\S+)} [read_text /proc/[pid]/status] -> list
+        if {![regexp -line {^Cpus_allowed_list:\s*(\S+)} [read_text /proc/[pid]/status] -> list]} {
+            error "no Cpus_allowed_list"
+        }
         set allowed [cpu_list $list]
         set stat [read_text /proc/[pid]/stat]
         set fields [split [string trim [string range $stat [expr {[string last ")" $stat] + 2}] end]]]
@@ -293,8 +297,8 @@ proc ::pdmodel::session_cpu {} {
     set used [dict create]
     foreach dir [glob -nocomplain -directory /proc {[0-9]*}] {
         if {[catch {
-            if {[string trim [read_text $dir/comm]] eq "ngspice"} {
-                regexp -line {^Cpus_allowed_list:\s*(\S+)} [read_text $dir/status] -> list
+            if {[string trim [read_text $dir/comm]] eq "ngspice"
+                    && [regexp -line {^Cpus_allowed_list:\s*(\S+)} [read_text $dir/status] -> list]} {
                 set cpus [cpu_list $list]
                 if {[llength $cpus] == 1} { dict incr used [lindex $cpus 0] }
             }
