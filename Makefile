@@ -125,6 +125,20 @@ temperature: all
 	-$(SIGNOFF) sim signoff/pitch_dew.toml model_temp --corner tt,ss_cold,ff_hot -j 2 | tee build/temperature.log
 	$(TCLSH) scripts/sweeps.tcl table temperature build/signoff/pitch_dew.sim.model_temp "make temperature"
 
+# The trim's reach with TC codes 000, 100 and 111 on the die without mismatch; writes doc/trim_tc.md.
+trim-tc: all
+	-$(SIGNOFF) sim signoff/pitch_dew.toml trim_tc --corner tt,ss_cold,ff_hot -j 2 | tee build/trim_tc.log
+	$(TCLSH) scripts/sweeps.tcl table trim_tc build/signoff/pitch_dew.sim.trim_tc "make trim-tc"
+
+# The whole circuit on transistors at 1.62, 1.8 and 1.98 V at every corner (conv_supply, recorded), and
+# the drift over 0 to 70 C at each of those supplies at tt.
+.PHONY: conv-supply conv-temp-supply trim-tc
+conv-supply: all
+	-$(SIGNOFF) sim signoff/pitch_dew.toml conv_supply --corner tt,ss_cold,ff_hot | tee build/conv_supply.log
+
+conv-temp-supply: all
+	-$(SIGNOFF) sim signoff/pitch_dew.toml conv_temp_supply --corner tt | tee build/conv_temp_supply.log
+
 trim-sweep: all
 	-$(SIGNOFF) sim signoff/pitch_dew.toml trim --corner tt,ss_cold,ff_hot --samples 30 -j 2 | tee build/trim_sweep.log
 	$(TCLSH) scripts/sweeps.tcl table trim build/signoff/pitch_dew.sim.trim "make trim-sweep"

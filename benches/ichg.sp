@@ -4,8 +4,9 @@ ichg: charge source, trim steps, supply, output resistance
 * Figures (nA): ich_base_na at code 00000; ich_d0_na to ich_d4_na, what each bit adds alone; ich_default_na
 * at code 01101; ich_tc000_na and ich_tc111_na at code 01101 with the TC code at its ends (100 elsewhere).
 * tc_open_pct: the default current with the TC pins left open against them driven to 100;
-* idd_open_na: the supply current that opening them adds. ich_vdd_lo_pct and ich_vdd_hi_pct: the change of the default current at 0.95 and 1.05 of
-* the corner's supply. rout_gohm: output resistance at code 01101 from 0.2 to 1.0 V; rout_min_gohm: the
+* idd_open_na: the supply current that opening them adds. ich_vdd_lo_pct and ich_vdd_hi_pct: the change
+* of the default current at 0.95 and 1.05 of the corner's supply; ich_supply_pct: the one of larger
+* magnitude, signed. rout_gohm: output resistance at code 01101 from 0.2 to 1.0 V; rout_min_gohm: the
 * smallest over its 0.1 V steps. vdump_v: DUMP while it sinks the default current.
 .include cells/pd_bgr_core.spice
 .include cells/pd_bgr_ea.spice
@@ -158,6 +159,13 @@ echo "tc_open_pct = $s_open"
 echo "idd_open_na = $s_idd_open"
 echo "ich_vdd_lo_pct = $s_vdd_0.95"
 echo "ich_vdd_hi_pct = $s_vdd_1.05"
+let dlo = $s_vdd_0.95
+let dhi = $s_vdd_1.05
+let ich_supply_pct = dlo
+if abs(dhi) > abs(dlo)
+  let ich_supply_pct = dhi
+end
+echo "ich_supply_pct = $&ich_supply_pct"
 echo "rout_gohm = $s_rout"
 echo "rout_min_gohm = $s_rmin"
 echo "vdump_v = $&vdump_v"

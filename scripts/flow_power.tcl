@@ -122,9 +122,11 @@ proc ::power::read_transient {path} {
     return $out
 }
 
-# The figures: the logic's power in the conversion and idle windows in uW, its energy over the conversion
-# window in nJ, and, given the transient's dict, the conversion's energy from the analog supply and from the
-# switch buffers' supply, and the total, in nJ. CONVERSION and IDLE are dicts {power W window s}.
+# The figures: the logic's power in the conversion and idle windows in uW, its energy in nJ, and, given the
+# transient's dict, the conversion's energy from the analog supply and from the switch buffers' supply, and
+# the total, in nJ. CONVERSION and IDLE are dicts {power W window s}. The logic's energy is its conversion
+# power over the gate-level bench's window, or, given the transient, over the transistor conversion's
+# START to DONE, which the total sums.
 proc ::power::figures {conversion idle {transient {}}} {
     foreach {name d} [list conversion $conversion idle $idle] {
         foreach key {power window} {
@@ -141,7 +143,11 @@ proc ::power::figures {conversion idle {transient {}}} {
     if {$transient eq ""} { return $out }
     set e_analog [dict get $transient e_vdda]
     set e_buffers [dict get $transient e_vddd]
-    dict set out conv_us [format %.2f [expr {1e6 * ([dict get $transient t_done] - [dict get $transient t_start])}]]
+    set conv_s [expr {[dict get $transient t_done] - [dict get $transient t_start]}]
+    if {$conv_s <= 0} { error "conversion of $conv_s s in the transient" }
+    set e_logic [expr {[dict get $conversion power] * $conv_s}]
+    dict set out e_logic_nj [format %.3f [expr {1e9 * $e_logic}]]
+    dict set out conv_us [format %.2f [expr {1e6 * $conv_s}]]
     dict set out e_analog_nj [format %.3f [expr {1e9 * $e_analog}]]
     dict set out e_buffers_nj [format %.3f [expr {1e9 * $e_buffers}]]
     dict set out e_total_nj [format %.3f [expr {1e9 * ($e_analog + $e_buffers + $e_logic)}]]

@@ -1,6 +1,6 @@
 # Model sweeps and their tables
 # Usage: tclsh scripts/sweeps.tcl transfer
-#        tclsh scripts/sweeps.tcl table transfer|temperature|trim RUN_FOLDER COMMAND
+#        tclsh scripts/sweeps.tcl table transfer|temperature|trim|trim_tc RUN_FOLDER COMMAND
 # 'transfer' is the model_transfer bench's command (in SIGNOFF_DIR). 'table' reads the data files that
 # the benches left under RUN_FOLDER and writes the data files in build/ and the table in doc/, naming
 # COMMAND as the run that made them.
@@ -418,17 +418,44 @@ build/plots/trim_error.txt."
     write doc/trim.md [join $md \n]\n
 }
 
+# The trim's reach at each TC code: the code that the search ends on, the held count and its error at
+# every corner and C0 factor, the die without mismatch; an end code marks a search that ran out of range.
+proc ::sweeps::table_trim_tc {run_folder command} {
+    variable corners
+    set files [bench_files $run_folder trim_tc.txt]
+    set md [list "# Trim reach at the TC codes" "" \
+        "The production trim run with the TC code set first, on the model without mismatch: the five-bit\
+code found at 1.8 V and 27 C and the count held at the corner's supply, for C0 of 0.85, 1.00 and 1.15 of\
+21.54 pF. A trim step is one unit of the charge source, 1/(37 + code) of the current, so rounding alone\
+leaves up to half a step (1.35% at codes 00000 and 00001, 0.57% at 11111). Code 00000 or 11111 marks a\
+search that reached the end of the range." "" \
+        "| Corner | TC code | C0 factor | Code | Count | Error (%) |" "|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        if {![dict exists $files $corner]} { error "no TC trim at $corner under $run_folder" }
+        foreach path [dict get $files $corner] {
+            foreach row [read_table $path "tc sample c0_factor code count error_pct"] {
+                lassign $row tc sample factor code count error
+                set mark [expr {int($code) == 0 || int($code) == 31 ? " (end)" : ""}]
+                lappend md [format "| %s | %03b | %.2f | %05b%s | %d | %+.3f |" $corner [expr {int($tc)}] $factor \
+                    [expr {int($code)}] $mark [expr {int($count)}] $error]
+            }
+        }
+    }
+    lappend md "" "Made by `$command` at commit [commit]."
+    write doc/trim_tc.md [join $md \n]\n
+}
+
 proc ::sweeps::main {argv} {
     switch -- [lindex $argv 0] {
         transfer { transfer_bench }
         table {
             lassign $argv - what run_folder command
-            if {$what ni {transfer temperature trim} || $run_folder eq "" || $command eq ""} {
-                error "usage: sweeps.tcl table transfer|temperature|trim RUN_FOLDER COMMAND"
+            if {$what ni {transfer temperature trim trim_tc} || $run_folder eq "" || $command eq ""} {
+                error "usage: sweeps.tcl table transfer|temperature|trim|trim_tc RUN_FOLDER COMMAND"
             }
             table_$what $run_folder $command
         }
-        default { error "usage: sweeps.tcl transfer | table transfer|temperature|trim RUN_FOLDER COMMAND" }
+        default { error "usage: sweeps.tcl transfer | table transfer|temperature|trim|trim_tc RUN_FOLDER COMMAND" }
     }
 }
 

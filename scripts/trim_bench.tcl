@@ -146,6 +146,7 @@ proc ::trimbench::main {argv} {
     set errors {}
     set rows [list "# run: trim bench, corner $::env(SIGNOFF_CORNER), $vdd V, trim at $vdd_trim V and $temp_trim C, model" \
         "# corner: $::env(SIGNOFF_CORNER)" "sample c0_factor code count error_pct"]
+    set tc_rows [list [lindex $rows 0] [lindex $rows 1] "tc sample c0_factor code count error_pct"]
     foreach tc $codes {
         lassign [dict get $results $tc] trims held
         set prefix [if {$default_only} { string cat } else { string cat tc$tc _ }]
@@ -161,10 +162,16 @@ proc ::trimbench::main {argv} {
             puts [format "err_pct_$tag = %.4f" $e]
             puts "search_ok_$tag = [expr {[dict get $trims $f search status] eq "ok"}]"
             lappend rows [format "%d %.2f %d %d %.4f" $sample $f [::trim::code_number $pins] $n $e]
+            lappend tc_rows [format "%d %d %.2f %d %d %.4f" [scan $tc %b] $sample $f [::trim::code_number $pins] $n $e]
         }
     }
     # the trim sweep's table reads the default TC code's runs alone
-    if {$default_only} { ::pdmodel::write_text [file join $dir trim_error.txt] [join $rows \n]\n }
+    # and the TC codes' table reads the others
+    if {$default_only} {
+        ::pdmodel::write_text [file join $dir trim_error.txt] [join $rows \n]\n
+    } else {
+        ::pdmodel::write_text [file join $dir trim_tc.txt] [join $tc_rows \n]\n
+    }
     puts [format "err_pct = %.4f" [::trim::worst $errors]]
 
     # run time

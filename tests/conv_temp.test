@@ -48,4 +48,42 @@ test figures-3 {a log that names no temperature is an error} -body {
     ::convtemp::figures $case 27
 } -returnCodes error -result {missing value: temp}
 
+test supply-1 {the larger change against the reference supply keeps its sign} -body {
+    list [format %.4f [::convtemp::supply_pct {1.62 2717.0 1.8 2720.0 1.98 2721.0} 1.8]] \
+        [format %.4f [::convtemp::supply_pct {1.62 2723.0 1.8 2720.0 1.98 2721.0} 1.8]]
+} -result {-0.1103 0.1103}
+
+test supply-2 {the result does not depend on the order of the supplies} -body {
+    list [format %.4f [::convtemp::supply_pct {1.98 2721.0 1.8 2720.0 1.62 2717.0} 1.8]] \
+        [format %.4f [::convtemp::supply_pct {1.8 2720.0 1.62 2719.0 1.98 2725.0} 1.8]]
+} -result {-0.1103 0.1838}
+
+test supply-3 {a missing reference supply is an error} -body {
+    ::convtemp::supply_pct {1.62 2717.0 1.98 2721.0} 1.8
+} -returnCodes error -match glob -result {*no interval at the reference 1.8}
+
+test supply-4 {a garbled interval is an error} -body {
+    ::convtemp::supply_pct {1.62 -3 1.8 2720.0 1.98 2721.0} 1.8
+} -returnCodes error -match glob -result {*interval '-3'*}
+
+test figures-4 {a log at another supply is an error} -setup {
+    set f [makeFile "conv_raw: temp = 27\n[::pd::read_text $case]" temp27.log]
+} -body {
+    ::convtemp::figures $f 27 1.62
+} -cleanup {
+    removeFile temp27.log
+} -returnCodes error -match glob -result {*V, 1.62 V expected}
+
+test figures-5 {a log at the expected supply reads} -setup {
+    set f [makeFile "conv_raw: temp = 27\n[::pd::read_text $case]" temp27.log]
+} -body {
+    dict get [::convtemp::figures $f 27 1.8] count
+} -cleanup {
+    removeFile temp27.log
+} -result 2725
+
+test names-1 {a point's files carry the supply where one is set} -body {
+    list [::convtemp::point_name 0 ""] [::convtemp::point_name 70 1.62] [::convtemp::point_name 27 1.98]
+} -result {conv_temp_0 conv_temp_70_1v62 conv_temp_27_1v98}
+
 cleanupTests

@@ -223,6 +223,12 @@ test figures-1 {power times window gives the logic's energy; the total adds both
         [::power::read_transient $energy]
 } -result {logic_conv_uw 18.000 logic_idle_uw 2.900 logic_window_us 530.00 e_logic_nj 9.540 conv_us 530.00 e_analog_nj 9.600 e_buffers_nj 0.400 e_total_nj 19.540}
 
+test figures-5 {with a transient the logic's power is taken over the transistor conversion's time} -body {
+    set f [::power::figures {power 1.8e-05 window 5.0e-04} {power 2.9e-06 window 3.0e-04} \
+        [::power::read_transient $energy]]
+    list [dict get $f logic_window_us] [dict get $f conv_us] [dict get $f e_logic_nj] [dict get $f e_total_nj]
+} -result {500.00 530.00 9.540 19.540}
+
 test figures-2 {without a transient only the logic's figures are given} -body {
     ::power::figures {power 1.8e-05 window 5.3e-04} {power 2.9e-06 window 3.0e-04}
 } -result {logic_conv_uw 18.000 logic_idle_uw 2.900 logic_window_us 530.00 e_logic_nj 9.540}

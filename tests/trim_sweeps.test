@@ -158,4 +158,24 @@ test temperature-8 {a corner without TC code 100 stops the table} -setup {
     ::sweeps::table_temperature $runs "make temperature"
 } -returnCodes error -match glob -result {*TC codes at ff_hot differ*}
 
+test trim_tc-1 {the TC table rows, with the ends of the code range marked} -setup {
+    set dir [scratch]
+} -body {
+    ::sweeps::table_trim_tc [file join $cases trim_tc_runs] "make trim-tc"
+    set md [text_of [file join $dir doc trim_tc.md]]
+    list [regexp -line {^\| tt \| 111 \| 1.15 \| 11111 \(end\) \| 2690 \| \+1.128 \|$} $md] \
+        [regexp -line {^\| tt \| 100 \| 0.85 \| 00100 \| 2668 \| \+0.301 \|$} $md] \
+        [regexp -line {^\| ss_cold \| 100 \| 1.00 \| 10100 \| 2650 \| -0.376 \|$} $md] \
+        [regexp -line {^\| ff_hot \| 000 \| 0.85 \| 00000 \(end\) \| 2698 \| \+1.429 \|$} $md]
+} -result {1 1 1 1}
+
+test trim_tc-2 {a corner without its runs fails} -setup {
+    set dir [scratch]
+    set runs [makeDirectory trim_tc_two]
+    file delete -force {*}[glob -nocomplain -directory $runs *]
+    file copy [file join $cases trim_tc_runs tt] [file join $cases trim_tc_runs ss_cold] $runs
+} -body {
+    ::sweeps::table_trim_tc $runs "make trim-tc"
+} -returnCodes error -result "no TC trim at ff_hot under [file join [temporaryDirectory] trim_tc_two]"
+
 cleanupTests
