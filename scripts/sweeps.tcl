@@ -427,7 +427,7 @@ proc ::sweeps::table_trim_tc {run_folder command} {
         "The production trim run with the TC code set first, on the model without mismatch: the five-bit\
 code found at 1.8 V and 27 C and the count held at the corner's supply, for C0 of 0.85, 1.00 and 1.15 of\
 21.54 pF. A trim step is one unit of the charge source, 1/(37 + code) of the current, so rounding alone\
-leaves up to half a step (1.35% at codes 00000 and 00001, 0.57% at 11111). Code 00000 or 11111 marks a\
+leaves up to half a step (1.35% at codes 00000 and 00001, 0.74% at 11111). Code 00000 or 11111 marks a\
 search that reached the end of the range." "" \
         "| Corner | TC code | C0 factor | Code | Count | Error (%) |" "|---|---|---|---|---|---|"]
     foreach corner $corners {

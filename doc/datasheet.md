@@ -199,8 +199,10 @@ count by about 0.6%.
    for the tag.
 
 The codes are never searched again: a trimmed tag lives on every supply and temperature with its stored
-codes. Each TRIM step moves the charge current by 2% of its nominal value (one array unit of 1.96 nA in
-tt), so the trimmed count lies within about ±1% of the target before the supply and temperature move it.
+codes. Each TRIM step adds one array unit (1.96 nA in tt), 2% of the nominal current but 1/(37 + code) of
+the current at the code reached, so a step moves the count by 2.7% at codes 00000 and 00001 and by 1.5% at
+11111. Rounding to the nearer code alone then leaves up to ±1.35% at the bottom of the range and ±0.74%
+at the top, before the supply and temperature move the count.
 The codes run from 00000 (0.74 of nominal current) to 11111 (1.36), which covers the process corners, the
 mismatch and C0 within ±15%. At ff_hot with C0 of 0.85 the bottom code is close: one mismatch sample of
 30 ends at 00000 with +1.466% (doc/trim.md).
