@@ -3,7 +3,8 @@ ichg: charge source, trim steps, supply, output resistance
 * temperature. The output is held at 0.6 V through 1 kOhm; the trim pins sit at VDDA or VSSA.
 * Figures (nA): ich_base_na at code 00000; ich_d0_na to ich_d4_na, what each bit adds alone; ich_default_na
 * at code 01101; ich_tc000_na and ich_tc111_na at code 01101 with the TC code at its ends (100 elsewhere).
-* tc_open_pct: the default current with the TC pins left open against them driven to 100;
+* tc_open_pct: the default current with the TC pins left open (each towards code 011 through 1e15 Ohm)
+* against them driven to 100;
 * idd_open_na: the supply current that opening them adds. ich_vdd_lo_pct and ich_vdd_hi_pct: the change
 * of the default current at 0.95 and 1.05 of the corner's supply; ich_supply_pct: the one of larger
 * magnitude, signed. rout_gohm: output resistance at code 01101 from 0.2 to 1.0 V; rout_min_gohm: the
@@ -96,10 +97,14 @@ set s_tc111 = "$&ich_tc111_na"
 alter vtc1 dc = 0
 alter vtc0 dc = 0
 
-* TC pins open: only the pulls hold them
+* TC pins open, each held only through 1e15 Ohm towards the opposite code (011), so that only the pulls
+* can bring them to 100
 alter rtc2 = 1e15
 alter rtc1 = 1e15
 alter rtc0 = 1e15
+alter vtc2 dc = 0
+alter vtc1 dc = $s_vd
+alter vtc0 dc = $s_vd
 op
 let tc_open_pct = (1e9 * i(vprobe) / $s_default - 1) * 100
 let idd_open_na = 1e9 * ($s_idd - i(vdda))
@@ -108,6 +113,9 @@ set s_idd_open = "$&idd_open_na"
 alter rtc2 = 1
 alter rtc1 = 1
 alter rtc0 = 1
+alter vtc2 dc = $s_vd
+alter vtc1 dc = 0
+alter vtc0 dc = 0
 
 * supply at 0.95 and 1.05 of the corner's, trim pins with it
 foreach f 0.95 1.05
