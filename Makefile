@@ -68,6 +68,20 @@ noise: all
 	done | tee build/noise.log
 	@test "$$(grep -c 'count_noise_rms=' build/noise.log)" = 3 || { echo "noise: a corner printed no count_noise_rms"; exit 1; }
 
+# Count noise on the model at tt (outside CI): the noise bench's spectra size the model's seeded noise
+# sources, and 200 conversions give the counts' spread against the estimate. A missing figure or count
+# fails the target.
+NOISE_CHECK_RUN := build/signoff/pitch_dew.sim.noise_check/spec/noise_check/tt
+.PHONY: noise-check
+noise-check: all
+	@set -o pipefail; $(SIGNOFF) sim signoff/pitch_dew.toml noise_check --corner tt | tee build/noise_check.log
+	@for f in noise_std_interval noise_estimate noise_predicted noise_std_mean4 noise_std_mean16; do \
+	  grep -q "$$f=" build/noise_check.log || { echo "noise-check: no $$f in build/noise_check.log"; exit 1; }; \
+	done
+	@test "$$(grep -vc '^#' $(NOISE_CHECK_RUN)/noise_counts.txt)" = 200 \
+	  || { echo "noise-check: $(NOISE_CHECK_RUN)/noise_counts.txt does not hold 200 conversions"; exit 1; }
+	@grep '^pdmodel: source .* rms' $(NOISE_CHECK_RUN)/command.log | tee -a build/noise_check.log
+
 # Datasheet plots into doc/plots/ from the files that recorded runs leave: bgr_tc and bgr_loop at
 # tt,ss_cold,ff_hot in build/signoff/, the others in build/plots/ (make transfer, make temperature,
 # make trim-sweep). The conversion's waveforms come from the model bench's run folder, passed as

@@ -296,8 +296,9 @@ proc ::pdmodel::cosim_copy {dir} {
     write_text [file join $dir pd_logic_cosim.spice] $cosim
 }
 
-# Writes the model's deck into DIR for parameters M at temperature TEMP and returns its path.
-proc ::pdmodel::model_deck {dir m temp} {
+# Writes the model's deck into DIR for parameters M at temperature TEMP and returns its path. EXTRA lines
+# follow the model's circuit (the noise sources of the noise check).
+proc ::pdmodel::model_deck {dir m temp {extra {}}} {
     variable root
     variable blocks
     if {[dict exists $m tc_runs] && ![dict get $m tc_runs] && abs($temp - [dict get $m temp]) > 1e-6} {
@@ -306,7 +307,7 @@ proc ::pdmodel::model_deck {dir m temp} {
     cosim_copy $dir
     set deck [list "model: conversions on the behavioural model" ".param vdd=[dict get $m vdd]" ".temp $temp" \
         ".options xtrtol=7" ".include [file join $dir pd_logic_cosim.spice]" \
-        ".include $root/benches/lib/model_circuit.spice" {*}[model_lines $m] ".control"]
+        ".include $root/benches/lib/model_circuit.spice" {*}$extra {*}[model_lines $m] ".control"]
     foreach b $blocks {
         set osdi [file join $root build model $b.osdi]
         if {![file exists $osdi]} { error "model: $osdi is missing (make model)" }
@@ -412,10 +413,10 @@ proc ::pdmodel::transistor_deck {dir name title body {lines {}}} {
 
 # A model session: ngspice through a pipe, so that the caller can choose each conversion from the
 # counts before it (a binary search of the code) in Tcl, where the search is tested. Returns a handle
-# for convert and session_close.
-proc ::pdmodel::session_open {dir m {temp ""}} {
+# for convert and session_close. EXTRA as for model_deck.
+proc ::pdmodel::session_open {dir m {temp ""} {extra {}}} {
     if {$temp eq ""} { set temp [dict get $m temp] }
-    set deck [model_deck $dir $m $temp]
+    set deck [model_deck $dir $m $temp $extra]
     set log [open [file join $dir model_run.log] w]
     spiceinit $dir
     set pipe [open |[list sh -c "cd '$dir' && exec [pin_prefix]stdbuf -oL ngspice -p" 2>@1] r+]
@@ -441,6 +442,8 @@ proc ::pdmodel::send {s commands} {
         puts $log $line
         if {[string match "*PDMODEL_MARK*" $line] && ![string match "*echo PDMODEL_MARK*" $line]} { break }
         if {[regexp {^\s*[Ee]rror|^\s*Fatal|[Ee]rror:} $line]} { error "model: ngspice: $line" }
+        # stop before numparam's y/n prompt, which would wait for an answer
+        if {[regexp {Undefined parameter|Expression err|Numparam expansion errors} $line]} { error "model: ngspice: $line" }
         append out $line \n
     }
     flush $log
@@ -448,10 +451,12 @@ proc ::pdmodel::send {s commands} {
 }
 
 # One conversion: CONV is a dict of crh, cp1, cp2 (F), code (five bits, D4 first), vdd (V) and, if
-# given, tc (three bits, TC2 first; 100 otherwise). The sensor, the trim and TC pins and the supplies
-# change while DONE holds X and Y at 0 V, then START pulses.
+# given, tc (three bits, TC2 first; 100 otherwise), setup (ngspice commands, run last before START,
+# within the microsecond before it) and measure (ngspice commands run after DONE, which may use t_st and
+# t_dn and echo 'pdmodel_raw: NAME = VALUE'). The sensor, the trim and TC pins and the supplies change
+# while DONE holds X and Y at 0 V, then START pulses.
 # Returns the session's new handle and a dict of count (COUNT pins), interval (s, S1 closing in MEAS to
-# the comparator's rise), seconds (the conversion's run time).
+# the comparator's rise), seconds (the conversion's run time) and raw (every value echoed).
 proc ::pdmodel::convert {s conv} {
     variable step
     set t0 [clock milliseconds]
@@ -480,6 +485,7 @@ proc ::pdmodel::convert {s conv} {
         lappend cmds "alter vtc$k dc = [expr {$bit ? $vdd : 0}]"
     }
     lappend cmds "alter crh = [dict get $conv crh]" "alter cp1 = [dict get $conv cp1]" "alter cp2 = [dict get $conv cp2]"
+    if {[dict exists $conv setup]} { lappend cmds {*}[dict get $conv setup] }
     lappend cmds "let t_st = time\[length(time)-1\] + 1u" \
         "alter @vstart\[pulse\] = \[ 0 $vdd \$&t_st 2n 2n 1u 1 \]" \
         "let t_low = t_st + 3u" "stop when time > t_low" "resume" "delete all" \
@@ -496,6 +502,7 @@ proc ::pdmodel::convert {s conv} {
     foreach b {11 10 9 8 7 6 5 4 3 2 1 0} {
         lappend cmds "let cb = v(c$b)\[length(time)-1\]" "echo \"pdmodel_raw: bit $b = \$&cb\""
     }
+    if {[dict exists $conv measure]} { lappend cmds {*}[dict get $conv measure] }
     set raw [read_raw [send $s [join $cmds \n]] "pdmodel_raw:"]
     set count 0
     foreach b {11 10 9 8 7 6 5 4 3 2 1 0} {
@@ -510,7 +517,7 @@ proc ::pdmodel::convert {s conv} {
     if {[need $raw t_done] <= [need $raw t_start]} { error "model: DONE did not follow START" }
     dict incr s n
     set seconds [expr {([clock milliseconds] - $t0) / 1000.0}]
-    return [list $s [dict create count $count interval $interval seconds $seconds]]
+    return [list $s [dict create count $count interval $interval seconds $seconds raw $raw]]
 }
 
 proc ::pdmodel::session_close {s} {

@@ -32,8 +32,16 @@ Xlogic rst_n start cmp s0 s1 s2 s3 s4 done err ready
 Nref  vdda 0 vref bias va pd_ref_va
 Nichg vdda 0 bias va d4 d3 d2 d1 d0 tc2 tc1 tc0 ich dump pd_ichg_va
 Nsw   vddd 0 0 ich dump a x y s0 s1 s2 s3 s4 pd_sw_va
-Ncmp  vdda 0 x vref cmp pd_cmp_va
+Ncmp  vdda 0 x vrefc cmp pd_cmp_va
 Ca    a 0 10f
+
+* noise inputs, at 0 V unless a noise deck drives them (benches/lib/model_noise.spice)
+* NZ_THR moves V_REF as the comparator sees it, so the threshold, by its voltage; NZ_ICH adds 1 uA a
+* volt to the charge current.
+Enz_thr vrefc vref nz_thr 0 1
+Rnz_thr nz_thr 0 1meg
+Gnz_ich vdda ich nz_ich 0 1u
+Rnz_ich nz_ich 0 1meg
 
 * sensor, altered for each conversion
 Crh x y 21.8p
