@@ -170,6 +170,7 @@ proc ::check::main {argv} {
     set rows {}
     set off_intervals {}
     set rms {}
+    set periods {}
     set t0 [clock seconds]
     for {set g 0} {$g < $conversions / $group} {incr g} {
         set s [::pdmodel::session_open $dir $m $temp $extra]
@@ -186,6 +187,9 @@ proc ::check::main {argv} {
                     setup [::pd::noisemodel::setup $sizes $seed $on $preset] measure [::pd::noisemodel::measure]]
                 lassign [::pdmodel::convert $s $conv] s r
                 set ic [::pd::interval_counts [dict get $r interval]]
+                set t_start [::pd::need [dict get $r raw] t_start]
+                if {$on && !$preset} { lappend periods [expr {$t_start - $last_start}] }
+                set last_start $t_start
                 if {$on} {
                     lappend rows [list [expr {$j + 1}] [expr {$g + 1}] $seed [dict get $r count] [format %.5f $ic]]
                     set one [dict create]
@@ -225,6 +229,9 @@ proc ::check::main {argv} {
     lassign [::pd::noisemodel::stats $off_intervals] mean_off sd_off
     lassign [::pd::noisemodel::group_sd [::pd::noisemodel::segments $back 4] 4] sd4 n4
     lassign [::pd::noisemodel::group_sd [::pd::noisemodel::segments $back 4] 16] sd16 n16
+    lassign [::pd::noisemodel::stats $periods] tc
+    set pred4 [::pd::noisemodel::mean_variance $fits $h0 $fp $fc $::pd::noisemodel::ts $n $k $t $tau 4 $tc]
+    set pred16 [::pd::noisemodel::mean_variance $fits $h0 $fp $fc $::pd::noisemodel::ts $n $k $t $tau 16 $tc]
     lassign [::pd::noisemodel::group_sd [::pd::noisemodel::segments $back 3] 4] sdc4
     lassign [::pd::noisemodel::group_sd [::pd::noisemodel::segments $back 3] 16] sdc16
 
@@ -243,6 +250,9 @@ proc ::check::main {argv} {
     puts [format "noise_std_mean16 = %.4f" $sd16]
     puts [format "noise_means16 = %d" $n16]
     puts [format "noise_mean16_gain = %.3f" [expr {$sd_i / $sd16}]]
+    puts [format "noise_predicted_mean4 = %.4f" [expr {sqrt($pred4)}]]
+    puts [format "noise_predicted_mean16 = %.4f" [expr {sqrt($pred16)}]]
+    puts [format "conversion_period_us = %.2f" [expr {$tc * 1e6}]]
     puts [format "noise_std_count_mean4 = %.4f" $sdc4]
     puts [format "noise_std_count_mean16 = %.4f" $sdc16]
     puts [format "noise_off_std = %.4f" $sd_off]

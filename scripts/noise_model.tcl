@@ -14,8 +14,9 @@ namespace eval ::pd::noisemodel {
     # above it the model's comparator sets the threshold's bandwidth
     variable band {1.0 1e5}
 
-    # held time of every trrandom source: 0.2 us keeps 98% of the white density at the model
-    # comparator's 0.36 MHz pole, and is 2.7 carrier periods
+    # held time of every trrandom source, 2.7 carrier periods
+    # The hold keeps 98% of the white density at the model comparator's 0.36 MHz pole but takes about
+    # an eighth of the threshold's white variance under it; the prediction counts both.
     variable ts 0.2e-6
 
     # the four sources of model_noise.spice
@@ -444,6 +445,42 @@ proc ::pd::noisemodel::source_spectra {freqs fits h0 fp fc ts} {
         lappend im [expr {$hold * ($pr * $gi + $pim * $gr) * $s(sh)}]
     }
     list $pu $pw $re $im
+}
+
+# |D|^2 of the mean of M conversions TC apart at F: (sin(pi f M Tc) / (M sin(pi f Tc)))^2, 1 where the
+# denominator vanishes.
+proc ::pd::noisemodel::dirichlet {f m tc} {
+    variable pi
+    set d [expr {$m * sin($pi * $f * $tc)}]
+    if {abs($d) < 1e-12} { return 1.0 }
+    expr {(sin($pi * $f * $m * $tc) / $d) ** 2}
+}
+
+# The variance of the mean of M conversions run back to back, TC apart, from the sources (FITS, H0, FP, FC
+# and TS as for source_spectra): each spectrum times |D|^2 on a grid that resolves the kernel's lobes from
+# 1 mHz up to SPLIT, and above it the kernel's mean 1/M.
+proc ::pd::noisemodel::mean_variance {fits h0 fp fc ts n k t tau m tc} {
+    variable grid_points
+    variable grid_ends
+    if {![string is integer -strict $m] || $m < 1} { error "a mean of '$m' conversions" }
+    if {!($tc > $tau)} { error "conversions $tc s apart, within one conversion's $tau s" }
+    lassign $grid_ends lo hi
+    set split [expr {max(2e4, 20.0 / $tc)}]
+    set df [expr {1.0 / (8 * $m * $tc)}]
+    set parts [list [log_grid $lo 1.0 $grid_points] 1]
+    # the log grid's points where they are closer than the linear grid's
+    set fine [log_grid 1.0 $split $grid_points]
+    for {set i 1} {1.0 + $i * $df < $split} {incr i} { lappend fine [expr {1.0 + $i * $df}] }
+    set fine [lsort -real -unique $fine]
+    lappend parts $fine 1 [log_grid $split $hi $grid_points] 0
+    set sum 0.0
+    foreach {freqs exact} $parts {
+        lassign [source_spectra $freqs $fits $h0 $fp $fc $ts] pu pw re im
+        set d [lmap f $freqs { expr {$exact ? [dirichlet $f $m $tc] : 1.0 / $m} }]
+        foreach q {pu pw re im} { set $q [lmap a [set $q] b $d { expr {$a * $b} }] }
+        set sum [expr {$sum + [count_variance $freqs $pu $pw $re $im $n $k $t $tau]}]
+    }
+    return $sum
 }
 
 # Mean and sample standard deviation

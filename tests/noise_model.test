@@ -254,6 +254,36 @@ test variance-4 {the held steps alone keep 1/(2 ts) of white threshold noise} -b
     format %.2f [expr {$v / ($n * $n * 1e-14 * (1 + $k * $k) / (1 - $k) ** 2 / 2e-6)}]
 } -result 1.00
 
+test dirichlet-1 {the kernel of a mean of four: 1 at DC and at the conversion rate, 0 at a quarter of it} -body {
+    set tc 545e-6
+    lmap f [list 0.0 [expr {1 / $tc}] [expr {0.25 / $tc}] [expr {0.125 / $tc}]] {
+        format %.4f [::pd::noisemodel::dirichlet $f 4 $tc]
+    }
+} -result {1.0000 1.0000 0.0000 0.4268}
+
+test means-model-1 {white threshold noise: a mean of 4 has a quarter of the variance, a mean of 1 all} -body {
+    set fits [dict create thr {1e-14 0 0 0 0 0} vr [lrepeat 6 0] ich [lrepeat 6 0] sh [lrepeat 6 0]]
+    set one [::pd::noisemodel::mean_variance $fits 0.85 26500 3.6e5 $ts $n $k $t $tau 1 545e-6]
+    set f [::pd::noisemodel::log_grid 1e-3 1e8 20]
+    set all [::pd::noisemodel::count_variance $f {*}[::pd::noisemodel::source_spectra $f $fits 0.85 26500 3.6e5 $ts] \
+        $n $k $t $tau]
+    set four [::pd::noisemodel::mean_variance $fits 0.85 26500 3.6e5 $ts $n $k $t $tau 4 545e-6]
+    list [format %.2f [expr {$one / $all}]] [format %.2f [expr {$four / $one}]]
+} -result {1.00 0.25}
+
+test means-model-2 {a charge current that drifts at 1 Hz does not average out over 16 conversions} -body {
+    set fits [dict create thr [lrepeat 6 0] vr [lrepeat 6 0] ich {0 1e-9 0 0 0 0} sh [lrepeat 6 0]]
+    set one [::pd::noisemodel::mean_variance $fits 0.85 26500 3.6e5 $ts $n $k $t $tau 1 545e-6]
+    set sixteen [::pd::noisemodel::mean_variance $fits 0.85 26500 3.6e5 $ts $n $k $t $tau 16 545e-6]
+    # white noise would keep 1/16; the pole's tail above 1 Hz averages out a little
+    expr {$sixteen / $one > 0.95}
+} -result 1
+
+test means-model-3 {conversions closer than one conversion's time fail} -body {
+    set fits [dict create thr {1e-14 0 0 0 0 0} vr [lrepeat 6 0] ich [lrepeat 6 0] sh [lrepeat 6 0]]
+    ::pd::noisemodel::mean_variance $fits 0.85 26500 3.6e5 $ts $n $k $t $tau 4 100e-6
+} -returnCodes error -match glob -result {conversions 100e-6 s apart*}
+
 # seeds and presets
 
 test setup-1 {a group's first conversion presets the decades, the next ones run on} -body {
