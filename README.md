@@ -84,6 +84,7 @@ from the project's root after `make all`.
 | energy of one conversion at 30% RH, START to DONE: analog supply | 10.57 nJ | 9.35 nJ | 11.80 nJ | extracted; CI (model bench) |
 | conversion_energy (project's aim): the same with the switch buffers and the routed logic (at most 10 nJ, tt) | 20.66 nJ, unmet | | | extracted and routed logic; CI (flow bench) |
 | count noise, an estimate from .noise (no row) | 1.59 | 1.66 | 1.49 counts rms | extracted; `make noise` on 672a837 |
+| count noise on the model, seeded sources sized from the .noise spectra, 200 conversions (no row) | 1.69 counts rms (estimate 1.59) | | | core and amplifier extracted; `make noise-check` on 103d749 |
 
 The block benches (ichg, cmp, sw) and the figures at the four crossings of the supply, temperature and
 process ranges are tabled in the datasheet, section "Operating conditions".
@@ -135,6 +136,7 @@ block runs at two supplies; the unmet aims stand in signoff/pending.
     make flow          # the logic through the stock OpenROAD flow, its slack, violations, the
                        # self-checking bench on the gates and the logic's power from its activity
     make noise         # the count's noise, an estimate from .noise, at every corner
+    make noise-check   # the estimate against 200 model conversions with seeded noise sources, at tt
     make plots         # the datasheet's plots into doc/plots/ (needs gnuplot; PLOTS= picks them)
 
 `.ci/run` installs what the project uses, calls `make test` and ends with 'N passed, N failed'.

@@ -364,12 +364,53 @@ slower drift counts as a change of the reading.
 
 (make noise on 672a837, with the charge source's CTAT copy; before it the charge source gave 0.40, 0.45
 and 0.35.) 1.6 counts rms is about 1.5% RH rms on the 105-count span, well above the plan's budget of
-0.1 and 0.35 counts. Averaging conversions helps less than the square root of their number, because part
-of the noise is flicker noise. The largest shares are the core's Q1, the amplifier's second-stage NMOS
-and its NMOS loads, and the mirror units of the core's branch B and of the V_REF branch. In the
-comparator they are the input followers and the loads. Not included: the switches' sampled thermal
+0.1 and 0.35 counts. Averaging n conversions back to back helps a little less than √n, because part of
+the noise is flicker noise (see the check on the model below). The largest shares are the core's Q1, the
+amplifier's second-stage NMOS and its NMOS loads, and the mirror units of the core's branch B and of the
+V_REF branch. In the comparator they are the input followers and the loads. Not included: the switches' sampled thermal
 noise (about 0.04 counts each at the end of EQ and on Y during MEAS) and the count's quantisation (0.29
 counts rms).
+
+### Check on the model
+
+You can check the estimate in transient on the behavioural model with `make noise-check` (outside CI,
+about 11 minutes on one thread). The check runs the noise bench on the netlist of its own run, fits each
+part of the spectra with a white level and five first-order decades from 1 Hz to 10 kHz, and drives
+seeded trrandom sources held for 0.2 µs into the model (benches/lib/model_noise.spice). The four sources
+are the comparator's threshold, V_REF's own part, the charge current's own part and the part that both
+share, which reaches V_REF through the gain and delay of the bench's common core transfer (0.854 and a
+26.5 kHz pole at tt). Between 1 Hz and 100 kHz the fitted sources give 1.41 counts rms against the
+estimate's 1.42. The model then runs 200 conversions at 30% RH and code 01101, in four groups of 50 back
+to back, one every 532 µs. Each conversion seeds its own draws, and each group starts its flicker decades
+from fresh draws of their steady spread.
+
+| tt | counts rms |
+|---|---|
+| estimate from .noise, 1 Hz up | 1.59 |
+| the model's sources through its comparator pole (0.36 MHz) and the hold, predicted | 1.56 |
+| model, MEAS interval | 1.69 |
+| model, COUNT | 1.62 |
+| model with the sources off (8 conversions) | 0.10 |
+
+The model's spread is 6% above the estimate and 8% above its own prediction, about 1.6 times the
+sampling error of 200 conversions (5%). Above 100 kHz, where the fit stops, the estimate holds 0.72 counts
+rms, nearly all from the comparator, and the model's white threshold source through its pole and hold
+0.66. Each source's rms over the run lies within 1% of its size.
+
+| conversions averaged | model | predicted | single ÷ √n |
+|---|---|---|---|
+| 1 | 1.69 (200 conversions) | 1.56 | |
+| 4 | 0.89 (48 means) | 0.80 | 0.84 |
+| 16 | 0.41 (12 means) | 0.44 | 0.42 |
+
+The prediction weights the sources' spectra with the kernel of the mean of n conversions 532 µs apart.
+It gains 1.93 for 4 conversions and 3.53 for 16, since noise below the averaging rate (about 120 Hz for
+16) does not average out. The model's means agree within their sampling error (10% for 48 means, 21% for
+12). (make noise-check at tt on 103d749, run folder build/signoff/pitch_dew.sim.noise_check, seeds 101 to
+300 with the sources on and 1 to 8 with them off; the blocks as the noise bench simulates them, with the
+core and amplifier extracted and the charge source, comparator and switches from their schematics.)
+
+### Energy
 
 One conversion at 30% RH, from START to DONE, takes 20.66 nJ at tt. The analog supply draws
 10.57 nJ, the routed logic 10.09 nJ, and the buffers between the logic and the switches 2 pJ (the flow

@@ -287,6 +287,10 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     temperature trim); the increase lies between 100 Hz and 2.5 kHz. A first post-processing run stopped
     on its own check that the runs agree: devices whose noise hardly reaches the output (about
     1e-45 V^2/Hz) come back rounded, so the check allows a floor of 1e-12 of the run's spectrum.
+63. **The noise check's first model session waited for ever** (sim noise_check at tt): the model's
+    noise deck gave the shared part's pole capacitor with `pi`, which numparam does not know, so ngspice
+    asked whether to run anyway and the session sat on its pipe waiting for an answer. Fix: the deck
+    writes 1/(2 pi) as a number, and a model session stops on numparam's errors before the prompt.
 
 ## Logic flow
 
