@@ -36,12 +36,19 @@ XM4A  D2   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 P
 * most of the comparator's.
 XM5   O1   D1   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=2 mult=2
 XM6   O2   D2   VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=2 mult=2
-XM7   O1   O1   VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XM8   O2   O1   VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XM7   O1   O1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ lvt: O1 sits 0.4 V higher, XM5 stays saturated at 1.62 V; L=2 for O1's and O2's capacitance
+XM8   O2   O1   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
-* output inverter
-XM9   OUT  O2   VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.122 AS=0.122 PD=1.42 PS=1.42
-XM10  OUT  O2   VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.244 AS=0.244 PD=2.26 PS=2.26
+* output
+* XM10 is a quarter of XM7 at a quarter of its current, so O2 trips where XM8 sits at XM7's V_SD and XM6 at
+* XM5's V_DS: no systematic offset at any corner or supply. With an inverter on O2, tripping at VDDA / 2,
+* the offset moved 1 mV over 1.62 to 1.98 V (0.11% of the count) and 1.2 mV over the corners.
+XM10  OA   O2   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=2 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ XM7's current density
+XMNS  OA   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=2 mult=2  $ two bias units, 250 nA: a quarter of XM7's 1 uA
+XM11  OB   OA   VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XM12  OB   OA   VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.244 AS=0.244 PD=2.26 PS=2.26
+XM9   OUT  OB   VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XM13  OUT  OB   VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.244 AS=0.244 PD=2.26 PS=2.26
 
 * estimated wire loads
 Cw_sp  SP  VSSA 5f
@@ -49,5 +56,7 @@ Cw_sn  SN  VSSA 5f
 Cw_d1  D1  VSSA 3f
 Cw_d2  D2  VSSA 3f
 Cw_o2  O2  VSSA 3f
+Cw_oa  OA  VSSA 3f
+Cw_ob  OB  VSSA 3f
 Cw_out OUT VSSA 10f
 .ends pd_cmp
