@@ -6,8 +6,9 @@ ichg: charge source, trim steps, supply, output resistance
 * tc_open_pct: the default current with the TC pins left open against them driven to 100;
 * idd_open_na: the supply current that opening them adds. ich_vdd_lo_pct and ich_vdd_hi_pct: the change
 * of the default current at 0.95 and 1.05 of the corner's supply; ich_supply_pct: the one of larger
-* magnitude, signed. rout_gohm: output resistance at code 01101 from 0.2 to 1.0 V; rout_min_gohm: the
-* smallest over its 0.1 V steps. vdump_v: DUMP while it sinks the default current.
+* magnitude, signed. fva_mv: the CTAT copy's static error F - V_A at code 01101, the largest magnitude at
+* 0.95, 1 and 1.05 of the supply. rout_gohm: output resistance at code 01101 from 0.2 to 1.0 V;
+* rout_min_gohm: the smallest over its 0.1 V steps. vdump_v: DUMP while it sinks the default current.
 .include cells/pd_bgr_core.spice
 .include cells/pd_bgr_ea.spice
 .include cells/pd_ichg.spice
@@ -81,6 +82,8 @@ let ich_default_na = 1e9 * i(vprobe)
 let idd_default = i(vdda)
 set s_default = "$&ich_default_na"
 set s_idd = "$&idd_default"
+let fva = 1000 * (v(xichg.f) - v(va))
+set s_fva_1 = "$&fva"
 
 * TC code at its ends, then back to 100
 alter vtc2 dc = 0
@@ -120,6 +123,8 @@ foreach f 0.95 1.05
   op
   let dv = (1e9 * i(vprobe) / $s_default - 1) * 100
   set s_vdd_$f = "$&dv"
+  let fva = 1000 * (v(xichg.f) - v(va))
+  set s_fva_$f = "$&fva"
 end
 alter vdda dc = $s_vd
 alter vd3 dc = $s_vd
@@ -166,6 +171,17 @@ if abs(dhi) > abs(dlo)
   let ich_supply_pct = dhi
 end
 echo "ich_supply_pct = $&ich_supply_pct"
+echo "ichg_raw: F - V_A $s_fva_0.95 / $s_fva_1 / $s_fva_1.05 mV at 0.95 / 1 / 1.05 of the supply"
+let fva_mv = abs($s_fva_1)
+let fva_lo = abs($s_fva_0.95)
+let fva_hi = abs($s_fva_1.05)
+if fva_lo > fva_mv
+  let fva_mv = fva_lo
+end
+if fva_hi > fva_mv
+  let fva_mv = fva_hi
+end
+echo "fva_mv = $&fva_mv"
 echo "rout_gohm = $s_rout"
 echo "rout_min_gohm = $s_rmin"
 echo "vdump_v = $&vdump_v"

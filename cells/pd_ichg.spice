@@ -7,14 +7,30 @@
 * that must draw apart (the copies against the core, the NMOS input bank against its output bank) stay
 * separate instances.
 XMP0  np0  VBP  VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=20 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=4 mult=4  $ four core mirror units, 500 nA
-XMP0C NTT  VBPC np0  VDDA sky130_fd_pr__pfet_01v8 W=8 L=2  AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=4 mult=4  $ the core's cascode
+XMP0C NT   VBPC np0  VDDA sky130_fd_pr__pfet_01v8 W=8 L=2  AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=4 mult=4  $ the core's cascode; L=8 starved XMP0 at ss_cold
 
 * NMOS turnaround, 1:1
-XMNC1 NTT  NTT  NT   VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ cascodes hold both drains at V(NT), the output bank ran 3.8% high without them
-XMNC2 VBP2 NTT  NO   VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMNin NT NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=16 mult=16  $ weak inversion, 31 nA a device
+* Wide swing: the input units' gate is their cascode's drain, so the units' drains sit at VCB less a
+* cascode's V_GS, 0.16 to 0.19 V under V(NT). That leaves the output cascode 0.27 V where VBP2 falls to
+* 0.59 V (ss_cold at 0.95 of its supply); stacked on a diode it had 0.11 V there.
+XMNC1 NT   VCB  nsi  VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMNC2 VBP2 VCN  NO   VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMNin nsi NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=16 mult=16  $ weak inversion, 31 nA a device
 XMNout NO NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=16 mult=16
 XMNB  VBPC2 NT  VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ 31 nA for the cascode bias
+
+* turnaround bias and output regulation
+* VBP2 follows VDDA, and a plain output cascode (gain about 250 at any L, since the kit's long NMOS
+* reach gds/Id = 0.09/V) let NO move 0.22 mV per 5% of supply, 0.003 to 0.005% of the charge current.
+* XMA holds NO at its own V_GS instead. XMBN2 is its twin at the same current and XMBN1 runs at the
+* cascodes' current density, so nsi sits at the same voltage and the two unit banks see one V_DS.
+XMBP  nbp   VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ 50 nA, cascoded so that it ignores VDDA
+XMBPC VCB   VBPC  nbp   VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMBN1 VCB   VCB   nbn   VSSA sky130_fd_pr__nfet_01v8 W=2 L=4 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ the cascodes' current density
+XMBN2 nbn   nbn   VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58  $ lvt and wide: 0.21 to 0.33 V, at least 0.16 V under V(NT)
+XMAP  nap   VBP   VDDA  VDDA sky130_fd_pr__pfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ as XMBP
+XMAPC VCN   VBPC  nap   VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMA   VCN   NO    VSSA  VSSA sky130_fd_pr__nfet_01v8_lvt W=32 L=1 AD=9.28 AS=9.28 PD=64.58 PS=64.58  $ XMBN2's twin
 
 * array cascode bias
 * Three in series act as one diode: the array units sit at V_SD = 0.29 to 0.37 V over the corners.
@@ -76,16 +92,22 @@ XTG4P CG4 DB4 VBPC2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 
 XPU4  CG4 D4  VDDA  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 
 * CTAT copy: V_A across R3
-* The OTA holds F at V_A, so the follower carries V_A / R3, about 265 nA at tt. R3 and R_out are one
-* material, so the share rests on V_A / V_REF and unit counts. The OTA's tail comes from NT, so the copy
-* runs only once the core does.
+* The amplifier holds F at V_A, so the follower carries V_A / R3, about 265 nA at tt. R3 and R_out are one
+* material, so the share rests on V_A / V_REF and unit counts. The tail and the second stage come from NT,
+* so the copy runs only once the core does.
+* Two stages: both of the pair's drains sit one load V_SG under VDDA and move with it together, and XMO6
+* repeats od1 at o1. In one stage the output GF, fixed to ground, set the load's and the pair's V_DS, and
+* F - V_A moved 2.2 mV over 1.62 to 1.98 V; with the pair cascoded the load still moved it 0.3 mV over
+* 0.95 to 1.05 of the supply at ss_cold.
 XMOT  otail NT    VSSA  VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ 31 nA, as the turnaround's units
-XMO1  od1   VA    otail VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ lvt: V_A is only 0.58 V at 70 C
-XMO2  GF    F     otail VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMO3  od1   od1   VDDA  VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XMO4  GF    od1   VDDA  VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XCGF  GF    VSSA  sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6  $ 2 pF dominant pole: the loop rang without it
-XMF   VPC   GF    F     VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ follower, lvt for the OTA's swing at ss_cold
+XMO1  od1   F     otail VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ lvt: V_A is only 0.58 V at 70 C
+XMO2  o1    VA    otail VSSA sky130_fd_pr__nfet_01v8_lvt W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58
+XMO3  od1   od1   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58  $ lvt: od1 stays 0.67 V over otail at ss_cold
+XMO4  o1    od1   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XMO6  GF    o1    VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=4 mult=4  $ four load units at four load currents
+XMO7  GF    NT    VSSA  VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=2 mult=2  $ twice the tail
+XCGF  GF    o1    sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4  $ 1 pF Miller: 150 to 205 kHz, overshoot under 3%
+XMF   VPC   GF    F     VSSA sky130_fd_pr__nfet_01v8_lvt W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58  $ follower, lvt for the second stage's swing at ss_cold
 
 * R3, 212 units
 XR3_001 F r3_1 VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
@@ -304,26 +326,40 @@ XR3_212 r3_211 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 * CTAT subtraction into VBP2
 * Copies of the 112-unit diode (2.4 nA a unit, 0.47% of the four core units) feed VBP2, so the bank
 * carries the four core units less 28 to 35 units of the copy. lvt so that the follower keeps its V_DS at
-* ss_cold. TC code 100 gives 32 units, the share that flattens the count at tt.
+* ss_cold. Each copy unit has a cascode on VBPC2 as the array's units have, so its V_SD no longer rests on
+* a switch in series, and a TC group is switched at its cascode's gate as the trim groups are. A disabled
+* group leaks under 1e-16 A; a gate-switched lvt unit leaked 4% of a unit at ff with 1.62 V and 70 C.
+* TC code 100 gives 32 units. At a V_SD of about 0.3 V a unit carries 3% less than with its drain on
+* VBP2, so the copy's share at code 100 is 3% under the one that flattened the count at tt.
 XMPD  VPC   VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=112 mult=112
 XMPB  nsb   VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=28 mult=28  $ base, always on
-XSWB  VBP2  VSSA  nsb   VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42  $ the groups' switch, closed
+XMSB  VBP2  VBPC2 nsb   VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=28 mult=28  $ regular Vt: off at V_SG = 0 at ff_hot
 XMPT0 nst0  VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=1 mult=1
-XSWT0 VBP2  TB0   nst0  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XMST0 VBP2  CT0   nst0  VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=1 mult=1
 XMPT1 nst1  VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=2 mult=2
-XSWT1 VBP2  TB1   nst1  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XMST1 VBP2  CT1   nst1  VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=2 mult=2
 XMPT2 nst2  VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=4 mult=4
-XSWT2 VBP2  TB2   nst2  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XMST2 VBP2  CT2   nst2  VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=4 mult=4
 
 * TC decoding
-* A group's switch closes while its pin is high. An open pin is pulled to code 100 by a few nA once the
-* core runs: TC2 up by a PMOS unit on VBP, TC1 and TC0 down by NMOS units on NT.
+* CT follows VBPC2 while TC is high and sits at VDDA while TC is low, as CG does for the trim groups. An
+* open pin is pulled to code 100 by a few nA once the core runs: TC2 up by a PMOS unit on VBP, TC1 and TC0
+* down by NMOS units on NT.
 XIT0N TB0 TC0 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 XIT0P TB0 TC0 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 XIT1N TB1 TC1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 XIT1P TB1 TC1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 XIT2N TB2 TC2 VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 XIT2P TB2 TC2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XTC0N CT0 TC0 VBPC2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XTC0P CT0 TB0 VBPC2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XPC0  CT0 TC0 VDDA  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XTC1N CT1 TC1 VBPC2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XTC1P CT1 TB1 VBPC2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XPC1  CT1 TC1 VDDA  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XTC2N CT2 TC2 VBPC2 VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XTC2P CT2 TB2 VBPC2 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
+XPC2  CT2 TC2 VDDA  VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.122 AS=0.122 PD=1.42 PS=1.42
 XPL2  TC2 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=20 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ about 8 nA
 XPL1  TC1 NT  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 AD=0.145 AS=0.145 PD=1.58 PS=1.58  $ about 2 nA
 XPL0  TC0 NT  VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=8 AD=0.145 AS=0.145 PD=1.58 PS=1.58
