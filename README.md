@@ -57,9 +57,9 @@ from the project's root after `make all`.
 | loop_pm: bandgap loop phase margin (at least 55°) | 70.8° | 70.2° | 71.8° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
 | loop gain at low frequency; unity-gain frequency | 61.9 dB; 14.6 kHz | 63.2 dB; 14.5 kHz | 58.9 dB; 14.1 kHz | extracted; CI (bgr_loop's log) |
 | vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −1.51% to +1.90% (σ 0.57%): met, stretch met | | | extracted; CI. 300 samples: −1.99% to +2.10% (σ 0.68%), sim bgr_mc --samples 300 |
-| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 54.5 µs | 51.3 µs | 55.4 µs | extracted; CI |
-| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI |
-| ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0005% | +0.066% | −0.0009% | extracted; CI (worst of 30 samples; at ss_cold sample 19 after the 1 µs ramp, the CTAT copy's loop still settling) |
+| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 54.0 µs | 51.8 µs | 56.7 µs | extracted; sim bgr_start on 973f264 |
+| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; sim bgr_start on 973f264 |
+| ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0013% | +0.016% | −0.0018% | extracted; sim bgr_start on 973f264 (worst of 30 samples) |
 | count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2723 | | | extracted; CI |
 | count_corners: the same at every corner (1968.4 to 3617.6) | 2723 | 3040 | 2370 | extracted; CI |
 | parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.217 (−0.22) | 0.325 (−0.33) | 0.176 (−0.18) | extracted; CI (signed shift in brackets) |
@@ -75,8 +75,10 @@ from the project's root after `make all`.
 | trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 0.113%, met | | | model; CI |
 | trim_drift_corners (project's aim): the same at every corner, TC code 100 (at most 0.25%) | 0.113% | 0.188% | 0.224% | model; CI (doc/temperature.md) |
 | drift_transistor (project's row): interval over 0, 27 and 70 °C against 27 °C, default codes, whole circuit on transistors (at most 1%, tt) | 0.12% (2725, 2723, 2727) | | | extracted; CI (conv_temp) |
-| v2i_overshoot, v2i_peaking (project's rows): the CTAT copy's loop, step and sweep from its VA pin (at most 10%; at most 1 dB) | 0%; 0 dB | 0%; 0 dB | 0%; 0 dB | schematic charge source; CI (ichg_loop) |
-| tc_open (project's row): charge current with the TC pins open against code 100 (±0.1%) | +0.00003% | −0.00005% | −0.00001% | schematic charge source, extracted core; CI (ichg) |
+| v2i_overshoot, v2i_peaking (project's rows): the CTAT copy's loop, step and sweep from its VA pin (at most 10%; at most 1 dB) | 0.85%; 0 dB | 0.05%; 0 dB | 2.42%; 0.05 dB | schematic charge source; sim ichg_loop on 973f264 |
+| tc_open (project's row): charge current with the TC pins open against code 100 (±0.1%) | +0.00004% | −0.00001% | +0.0004% | schematic charge source, extracted core; sim ichg on 973f264 |
+| ichg_supply (project's row): charge current at 0.95 and 1.05 of the supply, the larger change (±0.01%) | +0.0062% | −0.0066% | +0.0080% | schematic charge source, extracted core; sim ichg on 973f264 (about 0.006% of each is ngspice's gmin at ICH) |
+| copy_offset (project's row): the CTAT copy's F − V_A, largest magnitude at 0.95, 1 and 1.05 of the supply (at most 0.5 mV) | 0.038 mV | 0.055 mV | 0.026 mV | schematic charge source, extracted core; sim ichg on 973f264 |
 | carrier_diff (project's row): COUNT on the carrier through a kit clkbuf_16 against the digital clock (at most 1 count, tt) | 0 (178 and 178) | 0 (199 and 199) | 0 (156 and 156) | extracted; CI at tt, sim carrier on 745a24d at ss_cold and ff_hot |
 | flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 49.08 ns; 0.097 ns | | | stock OpenROAD flow; CI |
 | flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |

@@ -39,7 +39,7 @@ these phases, in carrier cycles of 73.75 ns:
 PRE charges X and Y together to V_REF. ELIM grounds Y, so X falls to C_p1 V_REF / (C_p1 + C_RH). MEAS then
 charges X alone until it reaches V_REF again, which takes C_RH V_REF / I_ch whatever C_p1 and C_p2 are:
 
-    N = C_RH V_REF f / I_ch          C_RH = 21.80 pF at 30% RH, V_REF = 0.900 V, I_ch = 97.9 nA at code 01101
+    N = C_RH V_REF f / I_ch          C_RH = 21.80 pF at 30% RH, V_REF = 0.900 V, I_ch = 98.5 nA at code 01101
 
 The charge current is a count of the core's mirror units less a copy of V_BE across a resistor of the
 core's own material (see Charge source), so V_REF and the charge current come from one core and the
@@ -146,18 +146,31 @@ half the supply, on ramps from 0.4 V (MEAS) and from 0 V (PRE).
 | ss_passlow_highv_hot | −0.9 | 365 / 358 / 357 | 366 / 354 / 336 |
 | ff_passhigh_lowv_cold | −1.7 | 350 / 347 / 345 | 344 / 337 / 330 |
 
-Charge source (ichg, biased from the reference, output held at 0.6 V). The currents are in nA; the
-supply column is the change of the code-01101 current at 0.95 and 1.05 times the corner's supply.
+Charge source (ichg, biased from the reference, output held at 0.6 V). The currents are in nA. TC 000 /
+111 is the code-01101 current with the TC code at its ends (100 elsewhere). The supply column is the
+change of the code-01101 current at 0.95 and 1.05 times the corner's supply, and F − V_A is the CTAT
+copy's static error, the largest magnitude at 0.95, 1 and 1.05 times the supply.
 
-| corner | code 00000 | D0 / D1 / D2 / D3 / D4 | code 01101 | supply (%) | R_out, smallest step (GOhm) | DUMP (V) |
-|---|---|---|---|---|---|---|
-| tt | 72.72 | 1.963 / 3.927 / 7.853 / 15.71 / 31.41 | 98.24 | −0.014 / +0.014 | 14.3 | 0.485 |
-| ss_cold | 65.71 | 1.774 / 3.548 / 7.097 / 14.19 / 28.39 | 88.78 | −0.023 / +0.016 | 14.4 | 0.527 |
-| ff_hot | 82.02 | 2.214 / 4.428 / 8.856 / 17.71 / 35.42 | 110.81 | −0.015 / +0.014 | 13.8 | 0.428 |
-| ss_lowv_cold | 74.73 | 2.018 / 4.036 / 8.072 / 16.14 / 32.29 | 100.97 | −0.025 / +0.016 | 14.3 | 0.532 |
-| ff_lowv_hot | 69.95 | 1.888 / 3.777 / 7.553 / 15.11 / 30.21 | 94.50 | −0.014 / +0.013 | 14.4 | 0.421 |
-| ss_passlow_highv_hot | 84.67 | 2.286 / 4.571 / 9.143 / 18.29 / 36.57 | 114.39 | −0.014 / +0.013 | 13.7 | 0.466 |
-| ff_passhigh_lowv_cold | 63.59 | 1.717 / 3.434 / 6.868 / 13.74 / 27.47 | 85.91 | −0.018 / +0.016 | 14.4 | 0.490 |
+| corner | code 00000 | D0 / D1 / D2 / D3 / D4 | code 01101 | TC 000 / 111 | supply (%) | F − V_A (mV) | R_out, smallest step (GOhm) | DUMP (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 72.90 | 1.968 / 3.936 / 7.873 / 15.75 / 31.49 | 98.49 | 100.69 / 96.84 | −0.0061 / +0.0062 | 0.038 | 14.5 / 14.3 | 0.485 |
+| ss_cold | 65.15 | 1.759 / 3.518 / 7.035 / 14.07 / 28.14 | 88.01 | 90.13 / 86.43 | −0.0066 / +0.0056 | 0.055 | 14.4 / 14.4 | 0.526 |
+| ff_hot | 83.76 | 2.261 / 4.522 / 9.044 / 18.09 / 36.18 | 113.16 | 115.38 / 111.49 | −0.0072 / +0.0080 | 0.026 | 14.4 / 13.8 | 0.429 |
+| ss_lowv_cold | 74.08 | 2.000 / 4.001 / 8.001 / 16.00 / 32.01 | 100.09 | 102.49 / 98.28 | −0.0068 / +0.0046 | 0.055 | 14.4 / 14.3 | 0.531 |
+| ff_lowv_hot | 71.42 | 1.928 / 3.856 / 7.712 / 15.43 / 30.85 | 96.49 | 98.39 / 95.06 | −0.0069 / +0.0070 | 0.034 | 14.5 / 14.4 | 0.422 |
+| ss_passlow_highv_hot | 86.70 | 2.340 / 4.681 / 9.362 / 18.72 / 37.45 | 117.12 | 119.38 / 115.43 | −0.0065 / +0.0061 | 0.029 | 14.3 / 13.7 | 0.467 |
+| ff_passhigh_lowv_cold | 62.90 | 1.698 / 3.396 / 6.793 / 13.59 / 27.17 | 84.98 | 87.05 / 83.42 | −0.0060 / +0.0060 | 0.047 | 14.4 / 14.4 | 0.489 |
+
+These come from `signoff sim signoff/pitch_dew.toml ichg --corner CORNER` (tt, ss_cold, ff_hot) and
+`signoff sim benches/crossings.toml ichg --corner CROSSING` on 973f264. R_out is the simulator's, not
+the circuit's: ngspice puts gmin (1 pS) across the drain junction of each of the 68 output units at ICH,
+68 pS or 14.7 GOhm. The same conductance carries 0.006% of the supply column (68 pS times 5% of the
+supply, against the current), because the units' drain-to-well voltage moves with the supply while the
+output is held at 0.6 V. What remains of the supply column is within 0.002% at every corner.
+
+The copy's loop (ichg_loop on 973f264) overshoots 0.85%, 0.05% and 2.42% after a 10 mV step of VA at
+tt, ss_cold and ff_hot, and 0.22% to 1.63% at the crossings; its peaking is 0.05 dB at ff_hot, 0.0004 dB
+at ss_passlow_highv_hot and none elsewhere, and its bandwidth 150 to 206 kHz.
 
 Switches (sw, gates driven through kit buffers). The on-resistances are at 0.9 V for S0 to S2 and at 0 V
 for S3 and S4, in kOhm; the leakages of the open switches with 0.9 V across are in pA (ngspice puts 1 pS
@@ -264,9 +277,9 @@ specification's.
 | loop_pm: bandgap loop phase margin (at least 55°) | 70.8° | 70.2° | 71.8° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
 | loop gain at low frequency; unity-gain frequency | 61.9 dB; 14.6 kHz | 63.2 dB; 14.5 kHz | 58.9 dB; 14.1 kHz | extracted; CI (bgr_loop's log) |
 | vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −1.51% to +1.90% (σ 0.57%): met, stretch met | | | extracted; CI. 300 samples: −1.99% to +2.10% (σ 0.68%), sim bgr_mc --samples 300 |
-| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 54.5 µs | 51.3 µs | 55.4 µs | extracted; CI |
-| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI |
-| ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0005% | +0.066% | −0.0009% | extracted; CI (worst of 30 samples; at ss_cold sample 19 after the 1 µs ramp, the CTAT copy's loop still settling) |
+| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 54.0 µs | 51.8 µs | 56.7 µs | extracted; sim bgr_start on 973f264 |
+| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; sim bgr_start on 973f264 |
+| ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0013% | +0.016% | −0.0018% | extracted; sim bgr_start on 973f264 (worst of 30 samples) |
 | count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2723 | | | extracted; CI |
 | count_corners: the same at every corner (1968.4 to 3617.6) | 2723 | 3040 | 2370 | extracted; CI |
 | parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.217 (−0.22) | 0.325 (−0.33) | 0.176 (−0.18) | extracted; CI (signed shift in brackets) |
@@ -282,8 +295,10 @@ specification's.
 | trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 0.113%, met | | | model; CI |
 | trim_drift_corners (project's aim): the same at every corner, TC code 100 (at most 0.25%) | 0.113% | 0.188% | 0.224% | model; CI (doc/temperature.md) |
 | drift_transistor (project's row): interval over 0, 27 and 70 °C against 27 °C, default codes, whole circuit on transistors (at most 1%, tt) | 0.12% (2725, 2723, 2727) | | | extracted; CI (conv_temp) |
-| v2i_overshoot, v2i_peaking (project's rows): the CTAT copy's loop, step and sweep from its VA pin (at most 10%; at most 1 dB) | 0%; 0 dB | 0%; 0 dB | 0%; 0 dB | schematic charge source; CI (ichg_loop) |
-| tc_open (project's row): charge current with the TC pins open against code 100 (±0.1%) | +0.00003% | −0.00005% | −0.00001% | schematic charge source, extracted core; CI (ichg) |
+| v2i_overshoot, v2i_peaking (project's rows): the CTAT copy's loop, step and sweep from its VA pin (at most 10%; at most 1 dB) | 0.85%; 0 dB | 0.05%; 0 dB | 2.42%; 0.05 dB | schematic charge source; sim ichg_loop on 973f264 |
+| tc_open (project's row): charge current with the TC pins open against code 100 (±0.1%) | +0.00004% | −0.00001% | +0.0004% | schematic charge source, extracted core; sim ichg on 973f264 |
+| ichg_supply (project's row): charge current at 0.95 and 1.05 of the supply, the larger change (±0.01%) | +0.0062% | −0.0066% | +0.0080% | schematic charge source, extracted core; sim ichg on 973f264 (about 0.006% of each is ngspice's gmin at ICH) |
+| copy_offset (project's row): the CTAT copy's F − V_A, largest magnitude at 0.95, 1 and 1.05 of the supply (at most 0.5 mV) | 0.038 mV | 0.055 mV | 0.026 mV | schematic charge source, extracted core; sim ichg on 973f264 |
 | carrier_diff (project's row): COUNT on the carrier through a kit clkbuf_16 against the digital clock (at most 1 count, tt) | 0 (178 and 178) | 0 (199 and 199) | 0 (156 and 156) | extracted; CI at tt, sim carrier on 745a24d at ss_cold and ff_hot |
 | flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 49.08 ns; 0.097 ns | | | stock OpenROAD flow; CI |
 | flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
@@ -511,21 +526,35 @@ seeds read −2.76% to +3.06%, and 300 samples −2.20% to +2.32% (sigma 0.75%).
 Four copies of the core's mirror unit (500 nA at tt) feed a 1:1 NMOS turnaround (sixteen cascoded units a
 side, 31 nA a unit) into a diode bank of 215 array units (W=2 L=16 with their own W=2 L=8 cascodes). The
 output is 37 base units plus binary groups of 1, 2, 4, 8 and 16 units on TRIM[4:0]: code 01101 gives 50
-units, 97.9 nA at tt. Every ratio is a count of devices of one geometry, so the corners' width bias
+units, 98.5 nA at tt. Every ratio is a count of devices of one geometry, so the corners' width bias
 cancels. A disabled group has its cascode gates at VDDA and neither conducts nor leaks. DUMP is an NMOS
 diode that takes the current near 0.45 V while S0 steers it away from X, so the cascodes stay saturated.
 
+The turnaround is a wide-swing mirror: its units' drains sit about 0.17 V under their gate, set by a
+small bias stack, so its output cascode keeps 0.27 V when the bank's node VBP2 falls to 0.59 V (ss_cold at
+0.95 of its supply). VBP2 follows VDDA, so a plain output cascode would let the supply reach the mirror's
+output units. An lvt NMOS holds the output units' drain at its own V_GS instead, and its twin in the bias
+stack holds the input units' drain at the same voltage.
+
 The core current falls about 480 ppm/°C, since V_REF = I R_out is flat and R_out rises with res_high_po's
 +514 ppm/°C. A count taken with a current that follows the core would follow R_out. The bank therefore
-carries the four core units less a CTAT copy. An OTA with an lvt NMOS pair holds node F at the core's V_A
-(the V_BE of Q1, about 0.66 V at 27 °C, falling 1.9 mV/°C), and an lvt NMOS follower carries V_A / R3
-through R3, 212 units of the core's resistor (about 265 nA at tt). Its lvt PMOS diode of 112 units is
-copied into the bank's node VBP2: 28 base units plus groups of 1, 2 and 4 units on TC[2:0], each unit
-0.47% of the four core units. At code 100 (32 units) the current is flat to within about 0.1% over 0 to
-70 °C at tt. R3 and R_out are one material, so the share rests on V_A / V_REF and on unit counts. A 2 pF
-capacitor on the OTA's output sets the copy loop's dominant pole, about 30 kHz, with no overshoot. The
-OTA's tail is a unit of the turnaround, so the copy runs only once the core does. Each TC pin has a pull of
-a few nA from the bias (TC2 up, TC1 and TC0 down).
+carries the four core units less a CTAT copy. A two-stage amplifier with an lvt NMOS pair holds node F at
+the core's V_A (the V_BE of Q1, about 0.66 V at 27 °C, falling 1.9 mV/°C), and an lvt NMOS follower
+carries V_A / R3 through R3, 212 units of the core's resistor (about 265 nA at tt). Both of the pair's
+drains sit one load V_SG under VDDA, and the second stage's PMOS repeats the first stage's diode, so F −
+V_A stays within 0.06 mV at every corner and moves by a few µV with the supply. A 1 pF Miller capacitor
+sets the loop's bandwidth at 150 to 206 kHz. The follower's lvt PMOS diode of 112 units is copied into
+VBP2: 28 base units plus groups of 1, 2 and 4 units on TC[2:0], each unit 0.47% of the four core units.
+Each copy unit has a cascode on the array's cascode bias, and a TC group is switched at its cascode's
+gate as the trim groups are: a disabled group's unit sits at V_SD = 0 under a regular-Vt cascode that
+is off, even at ff with 1.62 V and 70 °C, where the lvt units' own V_SG is only 0.16 V.
+R3 and R_out are one material, so the share rests on V_A / V_REF and on unit counts. The amplifier's
+tail and second stage are units of the turnaround, so the copy runs only once the core does. Each TC pin
+has a pull of a few nA from the bias (TC2 up, TC1 and TC0 down).
+
+At code 100 (32 units) the copy takes 3% less than before its units were cascoded, since a unit's V_SD
+fell from about 0.9 V to 0.3 V. The TC table above and the drift figures come from the design before
+that change.
 
 The array's bias nodes carry about 17 pF of unit gates. A replica unit compared with a half-unit sink
 kicks VBP2 down, with a clamp that takes VBPC2 along, until the array carries current, so the charge

@@ -89,6 +89,38 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     27 °C coefficients alone; the OTA's offset on F also shrinks from 3.6 mV at 0 °C to 0.8 mV at 70 °C.
     Fix: base 28, so code 100 is the flattest at tt (0.10%), and the bank at 215 units for 97.9 nA at
     code 01101.
+63. **The charge current followed the supply** (ichg_supply: +0.085% and −0.063% at 0.95 and 1.05 of
+    the supply at tt, −0.095% at ss_cold, sim ichg on 1a2fcc2). Causes: the copy amplifier's output GF
+    is fixed to ground while its diode side follows VDDA, so F − V_A moved 2.2 mV over 1.62 to 1.98 V;
+    and each copy group's series switch ate its units' V_SD at low supply. Fix: the entries below;
+    ichg_supply is now −0.0066% to +0.0080% at the corners and crossings (sim ichg on 973f264).
+64. **Cascoding the amplifier's pair did not hold at ss_cold** (scratch operating points at 0.95 of
+    each corner's supply). With regular-Vt loads od1 fell to 0.43 V at 1.54 V and 0 °C, under the
+    cascodes' sources, and F − V_A reached −1.06 mV; with lvt loads the load mirror still saw VDDA − GF
+    (0.24 to 1.04 V over the corners), F − V_A spanned −0.50 to +0.44 mV and moved 0.19 mV per 5% of the
+    supply at ss_cold. Fix: two stages. Both pair drains then sit one load V_SG under VDDA, and the second
+    stage's PMOS repeats the diode, so F − V_A is −0.02 to −0.06 mV and moves by 4 µV at most.
+65. **The first two-stage amplifier peaked 6 to 10 dB** (ichg_loop at the three corners, first cut): its
+    loads, two W=2 L=20 devices in series a side, put about 1.4 pF of gates on od1, a mirror pole near
+    50 kHz. Fix: single W=2 L=8 loads and a 1 pF Miller capacitor: 0.05 to 2.4% overshoot, 0.05 dB at
+    most (ichg_loop on 973f264).
+66. **The second stage sat 25 mV under od1** (scratch, F − V_A −0.18 to −0.25 mV): one W=8 PMOS against
+    W=2 loads, whose threshold differs with width. Fix: four W=2 L=8 units.
+67. **The turnaround's output cascode carried the supply** (scratch split of the supply change per node,
+    with F − V_A already flat): VBP2 follows VDDA, and NO moved 0.22 mV per 5% of supply whatever the
+    cascode's length (L=2 to 20; the kit's NMOS keep gds/Id near 0.09/V beyond L=8), 0.003 to 0.005% of
+    the charge current. At ss_cold and 0.95 of the supply the cascode also had only 0.11 V. A longer core
+    cascode (XMP0C at L=8) starved the core copies instead (0.017% per 5%). Fix: a wide-swing turnaround
+    whose output drain an lvt NMOS holds at its own V_GS, with its twin setting the input side.
+68. **A gate-switched copy group leaked 4% of its current when off** at ff with 1.62 V and 70 °C (review
+    of the planned fix): the lvt units' V_SG is only 0.16 V there. Fix: every copy unit has a cascode on
+    VBPC2, switched at its gate as the trim groups are; an off group leaks under 0.1 fA. The units' V_SD
+    fell from about 0.9 V to 0.3 V, so each carries 3% less, and the count at tt moved from 2723 to 2707
+    (sim conv on 973f264).
+69. **R_out and part of the supply figure are ngspice's gmin** (ichg, every corner): 1 pS across the drain
+    junction of each of the 68 output units is 68 pS at ICH, the 14.4 GOhm that the bench reports, and
+    it moves the current 0.006% per 5% of supply. With gmin at 1e-15 S (scratch) that share vanished. Not
+    changed: the bench keeps the simulator's default, and ichg_supply is met with it included.
 
 ## Comparator (pd_cmp)
 
