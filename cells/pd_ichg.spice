@@ -325,15 +325,15 @@ XR3_212 r3_211 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 
 * CTAT subtraction into VBP2
 * Copies of the 112-unit diode (2.4 nA a unit, 0.47% of the four core units) feed VBP2, so the bank
-* carries the four core units less 28 to 35 units of the copy. lvt so that the follower keeps its V_DS at
+* carries the four core units less 29 to 36 units of the copy. lvt so that the follower keeps its V_DS at
 * ss_cold. Each copy unit has a cascode on VBPC2 as the array's units have, so its V_SD no longer rests on
 * a switch in series, and a TC group is switched at its cascode's gate as the trim groups are. A disabled
 * group leaks under 1e-16 A; a gate-switched lvt unit leaked 4% of a unit at ff with 1.62 V and 70 C.
-* TC code 100 gives 32 units. At a V_SD of about 0.3 V a unit carries 3% less than with its drain on
-* VBP2, so the copy's share at code 100 is 3% under the one that flattened the count at tt.
+* At a V_SD of about 0.3 V a unit carries 3% less than with its drain on VBP2, so the base has a 29th
+* unit: TC code 100 gives 33 units, the share that flattens the count at tt.
 XMPD  VPC   VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=112 mult=112
-XMPB  nsb   VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=28 mult=28  $ base, always on
-XMSB  VBP2  VBPC2 nsb   VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=28 mult=28  $ regular Vt: off at V_SG = 0 at ff_hot
+XMPB  nsb   VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=29 mult=29  $ base, always on
+XMSB  VBP2  VBPC2 nsb   VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=29 mult=29  $ regular Vt: off at V_SG = 0 at ff_hot
 XMPT0 nst0  VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=1 mult=1
 XMST0 VBP2  CT0   nst0  VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=1 mult=1
 XMPT1 nst1  VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=2 mult=2

@@ -15,7 +15,7 @@ module pd_ichg_model(VDDA, VSSA, BIAS, VA, D4, D3, D2, D1, D0, TC2, TC1, TC0, IC
     parameter real i_d4 = 31.3e-9;
 
     // CTAT copy subtracted from the bank, as a share of the bank current at TC code 100: the share at
-    // code 100 (32 units), then what each TC group adds (1, 2, 4 units)
+    // code 100 (33 units), then what each TC group adds (1, 2, 4 units)
     parameter real s_ctat = 0.186;
     parameter real w_tc0 = 0.0058;
     parameter real w_tc1 = 0.0116;

@@ -10,7 +10,7 @@ namespace eval ::pdmodel {
     # longer than the delay of d_cosim in pd_logic_cosim
     variable step 30n
     # CTAT copy units subtracted from the charge source's bank at TC code 100, and in its TC2 group
-    variable ctat_units 32
+    variable ctat_units 33
     variable ctat_units_tc2 4
     namespace import ::pd::read_text ::pd::need ::pd::interval_counts
     namespace export *

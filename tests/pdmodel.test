@@ -35,7 +35,7 @@ test point-1 {the tt point: currents, offset, lag, TC groups and temperature ter
         [lmap g {0 1 2} { format %.3f [expr {100 * [dict get $p w_tc$g]}] }] \
         [format %.2f [expr {100 * [dict get $p s_ctat]}]] [format %.0f [expr {1e6 * [dict get $p core_tc1]}]] \
         [format %.0f [expr {1e6 * [dict get $p ctat_tc1]}]] [expr {[dict get $p vref_tc2] < 0}]
-} -result {72.466 31.3011 -1.12 310 {0.583 1.165 2.328} 18.61 -474 -3211 1}
+} -result {72.466 31.3011 -1.12 310 {0.583 1.165 2.328} 19.19 -487 -3211 1}
 
 test point-2 {swapped groups 3 and 4 stay swapped in the weights} -body {
     set p [::pdmodel::point_params [case_raw] p1]
@@ -66,14 +66,14 @@ test point-5 {a point that says it ran the temperature terms or the groups but l
 } -result {{missing value: vref_at p0 35} {missing value: ich_tc000_at p0 70} {missing value: ich_tc110 p0}}
 
 # A point whose core units fall by 500 ppm/C and whose CTAT copy, 2.4 nA a unit, by 3000 ppm/C, both
-# straight: 32 units subtracted at TC code 100, 28 at 000, and 50 of the bank's 215 units at the output.
+# straight: 33 units subtracted at TC code 100, 29 at 000, and 50 of the bank's 215 units at the output.
 proc straight_parts {} {
     set raw [case_raw]
     foreach t {0 35 70} {
         set core [expr {420e-9 * (1 - 500e-6 * ($t - 27))}]
         set unit [expr {2.4e-9 * (1 - 3000e-6 * ($t - 27))}]
-        dict set raw "ich_at p0 $t" [expr {50.0 / 215 * ($core - 32 * $unit)}]
-        dict set raw "ich_tc000_at p0 $t" [expr {50.0 / 215 * ($core - 28 * $unit)}]
+        dict set raw "ich_at p0 $t" [expr {50.0 / 215 * ($core - 33 * $unit)}]
+        dict set raw "ich_tc000_at p0 $t" [expr {50.0 / 215 * ($core - 29 * $unit)}]
     }
     return $raw
 }
@@ -83,7 +83,7 @@ test split-1 {known parts come back: the copy's share at code 100, the core's an
     list [format %.3f [expr {100 * [dict get $p s_ctat]}]] [format %.2f [expr {1e6 * [dict get $p core_tc1]}]] \
         [format %.2f [expr {1e6 * [dict get $p ctat_tc1]}]] [format %.2f [expr {1e6 * [dict get $p ich_tc1]}]] \
         [expr {abs([dict get $p core_tc2]) + abs([dict get $p ctat_tc2]) < 1e-12}]
-} -result {22.378 -500.00 -3000.00 59.44 1}
+} -result {23.239 -500.00 -3000.00 80.99 1}
 
 test split-2 {codes 000 and 100 swapped at a temperature fail} -body {
     set raw [straight_parts]
@@ -166,8 +166,8 @@ test lines-1 {the model lines carry the measured weights and the two parts' term
     set m [::pdmodel::model_params [list [::pdmodel::point_params [case_raw] p0]] 1.8 27]
     set ref [lindex [::pdmodel::model_lines $m] 0]
     set ichg [lindex [::pdmodel::model_lines $m] 1]
-    list [regexp {i_d3=1.56506e-08 i_d4=3.13011e-08} $ichg] [regexp {s_ctat=0.18612933 w_tc0=0.0058285273 w_tc1=0.011648883 w_tc2=0.023281422} $ichg] \
-        [regexp {core_tc1=-0.00047373874 core_tc2=-1.357196e-06 ctat_tc1=-0.0032106895} $ref]
+    list [regexp {i_d3=1.56506e-08 i_d4=3.13011e-08} $ichg] [regexp {s_ctat=0.19194587 w_tc0=0.0058285273 w_tc1=0.011648883 w_tc2=0.023281422} $ichg] \
+        [regexp {core_tc1=-0.0004870947 core_tc2=-1.3616792e-06 ctat_tc1=-0.0032106895} $ref]
 } -result {1 1 1}
 
 cleanupTests

@@ -319,10 +319,18 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     temperature trim); the increase lies between 100 Hz and 2.5 kHz. A first post-processing run stopped
     on its own check that the runs agree: devices whose noise hardly reaches the output (about
     1e-45 V^2/Hz) come back rounded, so the check allows a floor of 1e-12 of the run's spectrum.
-63. **The noise check's first model session waited for ever** (sim noise_check at tt): the model's
+70. **The noise check's first model session waited for ever** (sim noise_check at tt): the model's
     noise deck gave the shared part's pole capacitor with `pi`, which numparam does not know, so ngspice
     asked whether to run anyway and the session sat on its pipe waiting for an answer. Fix: the deck
     writes 1/(2 pi) as a number, and a model session stops on numparam's errors before the prompt.
+71. **The comparator's offset followed the supply** (conv_supply at tt on 7183166: the count −0.2445% at
+    1.62 V, of which the charge current −0.17%; cmp at 1.62, 1.8 and 1.98 V: offset −1.7, −1.1, −0.7 mV):
+    O2 drove an inverter that trips at VDDA / 2, while O1 sits one V_SG under VDDA, so XM8 and XM6 met
+    XM7 and XM5 at V_DS that moved apart with the supply. Longer mirror devices and NMOS cascodes under
+    XM5 and XM6 (scratch) left it unchanged. Fix: O2 trips at a quarter-size replica of XM7 at a quarter
+    of its current, with the mirror in lvt at L=2: the offset moves under 0.1 mV over 1.62 to 1.98 V at
+    tt, ss_cold and ff_hot, and its spread over the corners fell from 1.2 to 0.5 mV; the lag rose from
+    308 to 367 ns at tt (scratch runs of the cmp deck).
 
 ## Logic flow
 
