@@ -15,8 +15,8 @@ XMP0C NT   VBPC np0  VDDA sky130_fd_pr__pfet_01v8 W=8 L=2  AD=2.32 AS=2.32 PD=16
 * 0.59 V (ss_cold at 0.95 of its supply); stacked on a diode it had 0.11 V there.
 XMNC1 NT   VCB  nsi  VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
 XMNC2 VBP2 VCN  NO   VSSA sky130_fd_pr__nfet_01v8 W=8 L=2 AD=2.32 AS=2.32 PD=16.58 PS=16.58
-XMNin nsi NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=16 mult=16  $ weak inversion, 31 nA a device
-XMNout NO NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58 m=16 mult=16
+XMNin nsi NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58 m=16 mult=16  $ weak inversion, 31 nA a device; the W=8 L=8 units' W/L at four times their area for less 1/f noise
+XMNout NO NT VSSA VSSA sky130_fd_pr__nfet_01v8 W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58 m=16 mult=16
 XMNB  VBPC2 NT  VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=8 AD=2.32 AS=2.32 PD=16.58 PS=16.58  $ 31 nA for the cascode bias
 
 * turnaround bias and output regulation
