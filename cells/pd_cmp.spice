@@ -8,15 +8,12 @@ XMNB0 NBN  NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 P
 
 * input followers
 * Matched lvt followers shift both inputs down by about 0.35 V, so the pair's tail keeps its headroom at
-* an input of 0.95 V from 1.62 V. Their mismatch is an offset, which only scales the gain. Each is two
-* W=16 L=16 units in series, twice over: four times the area at the same W/L and shift, since the lvt
-* models stop at L=20.
+* an input of 0.95 V from 1.62 V. Their mismatch is an offset, which only scales the gain. At four times
+* the area they cut the comparator's noise by a tenth but made its lag follow the ramp's slope.
 XMNF1 SP   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=4 mult=4  $ 500 nA
 XMNF5 SN   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=4 mult=4
-XMSP  VDDA INP  spm  VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58 m=2 mult=2  $ weak inversion
-XMSP2 spm  INP  SP   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58 m=2 mult=2
-XMSN  VDDA INMF snm  VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58 m=2 mult=2
-XMSN2 snm  INMF SN   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58 m=2 mult=2
+XMSP  VDDA INP  SP   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58  $ weak inversion
+XMSN  VDDA INMF SN   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 
 * V_REF low-pass
 * V_REF is taken at the two crossings while the charge current is averaged over MEAS, so the core's noise
