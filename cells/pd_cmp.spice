@@ -13,39 +13,7 @@ XMNB0 NBN  NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 P
 XMNF1 SP   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=4 mult=4  $ 500 nA
 XMNF5 SN   NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=4 mult=4
 XMSP  VDDA INP  SP   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58  $ weak inversion
-XMSN  VDDA INMF SN   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58
-
-* V_REF low-pass
-* V_REF is taken at the two crossings while the charge current is averaged over MEAS, so the core's noise
-* above about 1/T reaches the count through INM alone. 2.4 MOhm and 5.2 pF (13 us) cut it. With R_out and
-* C_REF in front the node settles with about 22 us at tt and 28 us at ss_cold, and a conversion started at
-* READY sees it within 10 uV at its PRE crossing. A larger capacitor slowed V_REF's own start-up.
-XRF01 INM   nlp1  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF02 nlp1  nlp2  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF03 nlp2  nlp3  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF04 nlp3  nlp4  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF05 nlp4  nlp5  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF06 nlp5  nlp6  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF07 nlp6  nlp7  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF08 nlp7  nlp8  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF09 nlp8  nlp9  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF10 nlp9  nlp10 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF11 nlp10 nlp11 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF12 nlp11 nlp12 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF13 nlp12 nlp13 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF14 nlp13 nlp14 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF15 nlp14 nlp15 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF16 nlp15 nlp16 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF17 nlp16 nlp17 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF18 nlp17 nlp18 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF19 nlp18 nlp19 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF20 nlp19 nlp20 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF21 nlp20 nlp21 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF22 nlp21 nlp22 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF23 nlp22 nlp23 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF24 nlp23 nlp24 VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XRF25 nlp24 INMF  VSSA sky130_fd_pr__res_high_po_0p69 L=200
-XCF   INMF  VSSA sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XMSN  VDDA INM  SN   VSSA sky130_fd_pr__nfet_01v8_lvt W=16 L=16 AD=4.64 AS=4.64 PD=32.58 PS=32.58
 
 * tail
 XMNP1 NBP  NBN  VSSA VSSA sky130_fd_pr__nfet_01v8_lvt W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 m=2 mult=2  $ 250 nA
@@ -89,7 +57,6 @@ XM13  OUT  OB   VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 AD=0.244 AS=0.24
 * estimated wire loads
 Cw_sp  SP  VSSA 5f
 Cw_sn  SN  VSSA 5f
-Cw_inmf INMF VSSA 5f
 Cw_d1  D1  VSSA 3f
 Cw_d2  D2  VSSA 3f
 Cw_o2  O2  VSSA 3f
