@@ -369,24 +369,52 @@ cross term included:
 
     |H| = |(1 − k e^(−jωτ)) / (1 − k) · H_V − (1 − e^(−jωT)) / (jωT)|
 
-Noise that V_REF and the charge current share cancels only at low frequency. For the core current, |H|
-is 1.31 × 2πfT below about 100 Hz, 1 near 640 Hz and 2.5 at 1/(2T). The integration starts at 1 Hz, and
-slower drift counts as a change of the reading.
+Noise that V_REF and the charge current share cancels only in part, even at low frequency: the charge
+current is four core units less the CTAT copy, so a change of the core current moves it by about 1.17
+times its share of V_REF (the bench's common transfer to V_REF is 0.855 at tt). For the core current,
+|H| is about 11.6 × 2πfT below about 100 Hz at tt (1.34 × 2πfT if the common transfer were 1) and 2.2
+at 1/(2T). The integration starts at 1 Hz, and slower drift counts as a change of the reading.
 
 | corner | comparator | core | amplifier | charge source | total (counts rms) |
 |---|---|---|---|---|---|
-| tt | 0.76 | 0.89 | 1.00 | 0.41 | 1.59 |
-| ss_cold | 0.79 | 0.96 | 1.00 | 0.46 | 1.66 |
-| ff_hot | 0.73 | 0.79 | 0.97 | 0.35 | 1.49 |
+| tt | 0.87 | 0.90 | 1.00 | 0.35 | 1.64 |
+| ss_cold | 0.90 | 0.97 | 1.01 | 0.39 | 1.71 |
+| ff_hot | 0.92 | 0.79 | 0.98 | 0.30 | 1.59 |
 
-(make noise on 672a837, with the charge source's CTAT copy; before it the charge source gave 0.40, 0.45
-and 0.35.) 1.6 counts rms is about 1.5% RH rms on the 105-count span, well above the plan's budget of
-0.1 and 0.35 counts. Averaging n conversions back to back helps a little less than √n, because part of
-the noise is flicker noise (see the check on the model below). The largest shares are the core's Q1, the
-amplifier's second-stage NMOS and its NMOS loads, and the mirror units of the core's branch B and of the
-V_REF branch. In the comparator they are the input followers and the loads. Not included: the switches' sampled thermal
-noise (about 0.04 counts each at the end of EQ and on Y during MEAS) and the count's quantisation (0.29
-counts rms).
+(make noise on 65c68ad.) 1.6 counts rms is about 1.5% RH rms on the 105-count span, well above the aim
+of 0.5 counts and the plan's budget of 0.1 from the comparator and 0.35 from the reference. Averaging
+conversions helps less than the square root of their number, because part of the noise is flicker noise
+(see the check on the model below). The largest shares are the core's Q1, the mirror units of the core's
+branch B and of the V_REF branch, the amplifier's second-stage NMOS and its NMOS loads, and in the
+comparator its input followers, their sinks and the 2:1 mirror devices. About 88% of the comparator's
+variance is channel thermal noise above 100 kHz, over its noise bandwidth. Not included: the switches'
+sampled thermal noise (about 0.04 counts each at the end of EQ and on Y during MEAS) and the count's
+quantisation (0.29 counts rms).
+
+Before this change the totals were 1.59, 1.66 and 1.49 (make noise on 672a837). The comparator's output
+stage that takes its offset off the supply (design failure 71) lowered the gain to O2 from 49 to 42 dB
+and widened its noise bandwidth: the comparator went from 0.76 to 0.87 counts rms at tt, about 0.05 on
+the total, against 0.07% of the count (about 2 counts) that its offset moved from 1.8 to 1.62 V.
+
+Three attempts at the noise were made, each alone at tt with `signoff sim signoff/pitch_dew.toml noise
+--corner tt` on 7183166 with one block changed (design failures 72 to 74):
+
+| change | comparator | reference (core, amplifier) | charge source | total | kept |
+|---|---|---|---|---|---|
+| none (7183166) | 0.76 | 1.40 (0.89, 1.00) | 0.41 | 1.59 | |
+| 1. comparator followers and loads at four times their area | 0.67 | 1.40 | 0.41 | 1.55 | the loads; the followers made the lag follow the slope |
+| 2. V_REF low-pass at INM, 2.38 MOhm and 5.2 pF | 0.79 | 1.00 (0.65, 0.64) | 0.41 | 1.28 | no: startup at ss_cold |
+| 3. turnaround units W=16 L=16 in the charge source | 0.76 | 1.39 | 0.35 | 1.59 | yes, on the repaired charge source |
+
+All three together gave 1.22, 1.25 and 1.17 counts rms at tt, ss_cold and ff_hot (make noise on
+653b8e2), the best figure reached; with the low-pass V_REF took 99.7 to 103.2 µs to settle at ss_cold
+over 30 samples (bgr_start on 24684b8) against the startup row's 100 µs, since its capacitor loads V_REF
+through R_out while the core starts. The aim of 0.5 counts rms is not met. With the comparator at 0.3,
+the reference at 0.3 and the charge source at 0.25 the total would be 0.49; even behind a filter that
+needs the reference's noise power about ten times lower (most of it between 1 and 10 kHz), which only
+the drawn core and amplifier can give, and the comparator's about six times lower, which needs more
+current in its followers and pair at the same lag than idd_meas leaves. A filter that holds the startup
+row needs a bypass until READY.
 
 ### Check on the model
 
@@ -564,10 +592,11 @@ seeds read −2.76% to +3.06%, and 300 samples −2.20% to +2.32% (sigma 0.75%).
 
 ### Charge source (pd_ichg)
 
-Four copies of the core's mirror unit (500 nA at tt) feed a 1:1 NMOS turnaround (sixteen cascoded units a
-side, 31 nA a unit) into a diode bank of 215 array units (W=2 L=16 with their own W=2 L=8 cascodes). The
+Four copies of the core's mirror unit (500 nA at tt) feed a 1:1 NMOS turnaround (sixteen cascoded W=16
+L=16 units a side, 31 nA a unit; four times the area of W=8 L=8 units at their W/L, which cut the charge
+source's noise from 0.41 to 0.35 counts rms) into a diode bank of 215 array units (W=2 L=16 with their own W=2 L=8 cascodes). The
 output is 37 base units plus binary groups of 1, 2, 4, 8 and 16 units on TRIM[4:0]: code 01101 gives 50
-units, 98.5 nA at tt. Every ratio is a count of devices of one geometry, so the corners' width bias
+units, 97.9 nA at tt. Every ratio is a count of devices of one geometry, so the corners' width bias
 cancels. A disabled group has its cascode gates at VDDA and neither conducts nor leaks. DUMP is an NMOS
 diode that takes the current near 0.45 V while S0 steers it away from X, so the cascodes stay saturated.
 
@@ -585,7 +614,7 @@ carries V_A / R3 through R3, 212 units of the core's resistor (about 265 nA at t
 drains sit one load V_SG under VDDA, and the second stage's PMOS repeats the first stage's diode, so F −
 V_A stays within 0.06 mV at every corner and moves by a few µV with the supply. A 1 pF Miller capacitor
 sets the loop's bandwidth at 150 to 206 kHz. The follower's lvt PMOS diode of 112 units is copied into
-VBP2: 28 base units plus groups of 1, 2 and 4 units on TC[2:0], each unit 0.47% of the four core units.
+VBP2: 29 base units plus groups of 1, 2 and 4 units on TC[2:0], each unit 0.47% of the four core units.
 Each copy unit has a cascode on the array's cascode bias, and a TC group is switched at its cascode's
 gate as the trim groups are: a disabled group's unit sits at V_SD = 0 under a regular-Vt cascode that
 is off, even at ff with 1.62 V and 70 °C, where the lvt units' own V_SG is only 0.16 V.
@@ -593,9 +622,9 @@ R3 and R_out are one material, so the share rests on V_A / V_REF and on unit cou
 tail and second stage are units of the turnaround, so the copy runs only once the core does. Each TC pin
 has a pull of a few nA from the bias (TC2 up, TC1 and TC0 down).
 
-At code 100 (32 units) the copy takes 3% less than before its units were cascoded, since a unit's V_SD
-fell from about 0.9 V to 0.3 V. The TC table above and the drift figures come from the design before
-that change.
+A cascoded copy unit carries 3% less than one with its drain on VBP2, since its V_SD fell from about
+0.9 V to 0.3 V, so the base has a 29th unit: code 100 gives 33 units, the share that flattened the count
+at tt before the change.
 
 The array's bias nodes carry about 17 pF of unit gates. A replica unit compared with a half-unit sink
 kicks VBP2 down, with a clamp that takes VBPC2 along, until the array carries current, so the charge
@@ -606,8 +635,14 @@ current has settled by READY.
 Matched lvt NMOS followers shift both inputs down by about 0.5 V into a regular-Vt PMOS pair in its own
 n-well. The pair's larger V_SG lifts its tail clear of the diode loads at ff_hot while the tail keeps
 0.2 V at ss_cold. The preamplifier's loads are plain NMOS diodes in strong inversion (gain near 4, no
-positive feedback), so it stays linear through the crossing. A current-comparison stage mirrors each side
-at 2:1 into a PMOS mirror, and an inverter gives full-swing levels. The comparator draws about 4.4 uA.
+positive feedback), so it stays linear through the crossing; each load is four W=1 L=20 units, two in
+series twice over, for four times the area at one unit's W/L. A current-comparison stage mirrors each
+side at 2:1 into an lvt PMOS mirror (W=2 L=2). O2 drives a PMOS a quarter of the mirror's diode, fed a
+quarter of its current from two bias units, so O2 trips where the mirror's output sits at its diode's
+V_SD and the 2:1 devices at equal V_DS: the comparator has no systematic offset, at any supply or
+corner. With an inverter on O2, tripping at VDDA / 2, the offset moved 1 mV over 1.62 to 1.98 V (0.11% of
+the count) and 1.2 mV over the corners (design failure 71). Two inverters give full-swing levels. The
+comparator draws about 4.7 uA.
 
 ### Switches (pd_sw)
 

@@ -332,6 +332,47 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     tt, ss_cold and ff_hot, and its spread over the corners fell from 1.2 to 0.5 mV; the lag rose from
     308 to 367 ns at tt (scratch runs of the cmp deck).
 
+72. **Larger followers and loads cut little of the comparator's noise** (signoff sim noise at tt, on
+    7183166 with the comparator alone changed). With the followers and the preamplifier loads at four
+    times their area, pair and tail currents unchanged, the comparator's share fell from 0.76 to 0.67
+    counts rms (total 1.59 to 1.55). Cause: about 88% of its variance lies above 100 kHz, the channel
+    thermal noise of the followers, their sinks and the loads over the comparator's 0.75 MHz noise
+    bandwidth, which area does not change. The first cut (W=32 L=32 followers, W=2 L=40 loads) found no
+    model, since the lvt models stop at L=20, and W=64 L=16 followers shift the inputs 40 mV less (a
+    scratch operating point at tt), a third of the tail's 119 mV margin at ss_cold. Kept as four W=16
+    L=16 and four W=1 L=20 units, two in series twice over: lag 308 to 358 ns at tt and 360 to 412 ns at
+    ss_cold (cmp), input 0.32 to 1.27 pF. The rows hold at tt, ss_cold and ff_hot (conv), but
+    split_shift at ss_cold rose from 1.41 to 1.65 counts. The rest needs more current in the followers
+    and the pair at the same lag, and idd_meas leaves about 1 uA. Beside the repaired output stage the
+    larger followers made the lag follow the ramp's slope (cmp at tt on bddf6dc: 327 ns at 2.93 mV/us,
+    390 ns at 5.85 mV/us), so they went back to one W=16 L=16 device each; the larger loads stay.
+73. **A V_REF low-pass at INM slowed the reference's start-up past its row at ss_cold** (bgr_start at tt
+    and ss_cold, noise at tt). 1.29 MOhm and 9.8 pF at the comparator's INM took the count's noise from
+    1.59 to 1.21 counts rms at tt (reference 1.40 to 0.94), but V_REF settled in 69.5 to 71.5 us at tt
+    against 51.7 us without it, and at ss_cold INM still sat 79 uV low 320 us after the ramp. 2.38 MOhm
+    and 5.2 pF (13 us alone) gave 1.28 counts rms and held every row at tt (conv, bgr_start 59.5 to 62.8
+    us), but V_REF took 101.5 us at ss_cold without mismatch and 118 to 121 us over 30 samples with the
+    other two changes in place (startup, at most 100 us; 47.7 us without the filter). 4.76 MOhm and 3.2
+    pF gave 1.30 counts rms and still 90.2 us without mismatch. Cause: the capacitor loads V_REF through
+    R_out while the core starts, and at ss_cold the core's start-up has no margin for it. On the repaired
+    charge source and comparator it read 99.7 to 103.2 us over 30 samples (bgr_start at ss_cold on
+    24684b8). Not kept. A
+    filter needs a bypass until READY, which takes a pin from the logic, or a faster start-up of the
+    drawn core.
+74. **Larger turnaround units in the charge source slowed the charge current at READY** (bgr_start at
+    ss_cold, noise at tt). XMNin and XMNout, sixteen W=8 L=8 units a side in weak inversion at 500 nA,
+    gave 0.24 counts rms each of the charge source's 0.41, about half 1/f and half channel thermal noise
+    (2.25 times 2qI in the kit's model). W=16 L=16 units keep the W/L, so NT and every current biased
+    from it stay (ichg at tt equal to 5 digits), and cut the charge source to 0.35 counts rms, but
+    ich_settle at ss_cold read 0.279% without mismatch (at most 0.1%; 0.008% before). W=11 L=11 units
+    still gave 0.268%, worst of 30 samples with 4 outside (beside the larger comparator followers).
+    Cause: NT's gate capacitance grows with the area, and the bank and the CTAT copy's OTA tail hang on
+    NT, so the current settled later after the 1 us ramp. On the repaired charge source, whose input
+    units sit under a cascode and whose output cascode is regulated, W=16 L=16 units hold ich_settle
+    (0.031 to 0.037% over 30 samples, bgr_start at ss_cold on 24684b8): kept there. The thermal half
+    stays in any weak-inversion turnaround; a strong-inversion one would move NT and every device biased
+    from it.
+
 ## Logic flow
 
 46. **The stock flow stopped in clock-tree synthesis** (RSZ-0060, the most buffers reached after 101
