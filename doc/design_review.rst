@@ -6,7 +6,8 @@ or run that answers it. The plan was reviewed before any circuit was drawn (tags
 kind); a second review of the plan added four cases; the review of the first landing, on the schematic,
 added R1 to R6; the work that drew the core and the amplifier added N1 to N7; the model, the trim and
 the logic's flow added M1 to M7, and the work that brought CI back inside its time M8 to M10. The
-review of the second landing added S1 to S7, and the review of the plan of the temperature trim T1 to T6.
+review of the second landing added S1 to S7, the review of the plan of the temperature trim T1 to T6, the
+review of the third landing U1 to U8, and the review of the plan of the supply and noise repair V1 to V5.
 
 In the last column, *sim* is ``signoff sim signoff/pitch_dew.toml BENCH --corner C`` and *run* is
 ``signoff run`` on the configuration named; *CI* is the sign-off of commit |ci_commit| in .ci/run.
@@ -550,3 +551,163 @@ below.
      - Accepted and stated: the production trim at 27 °C takes it out, and its effect on the drift is
        under 0.1%. The datasheet states the new dependence beside the count's equation.
      - trim, CI (30 mismatch samples).
+
+Review of the third landing
+---------------------------
+
+Read as a designer would: the charge source with its CTAT copy, the benches and rows added, the clock
+gates, the energy and noise scripts; a clean-clone CI (238 passed, 0 failed, 29.1 min on 8 cores);
+whole-circuit runs of the landed design at supplies, temperatures, codes and splits that the benches do
+not reach. Weighed on the product's scale: one count is about 0.95% RH, 0.04% of the count is 1% RH.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - U1
+     - The count follows the supply: the charge current moved +0.085% / −0.063% at 0.95 / 1.05 VDD at
+       tt, and whole-circuit conversions fell about 0.24% from 1.8 to 1.62 V (about 6% RH), 0.38% over
+       1.62 to 1.98 V. No row read it.
+     - high
+     - The paths were split with .dc per node and cut at the cause. The CTAT copy's amplifier is two
+       stages, so both pair drains sit one load V_SG under VDDA (F − V_A moved 2.2 mV over 1.62 to
+       1.98 V; now at most 0.055 mV at every corner); the copy units are cascoded on the array's bias
+       and switched at their cascode gates, with no switch in series; the turnaround's output cascode is
+       regulated. The comparator's O2 trips at a quarter-size replica of its mirror's diode in place of
+       an inverter at VDDA / 2 (its offset moved 1 mV over the range, 0.11% of the count; now under
+       0.1 mV). Project rows count_supply (±0.05% at tt) and ichg_supply (±0.01%, every corner).
+     - count_supply, CI; conv_supply at ss_cold and ff_hot (make conv-supply): −0.0116% at ss_cold and −0.008% at ff_hot (sim conv_supply on 65c68ad).
+       ichg_supply, CI.
+   * - U2
+     - The residual drift is a bow (2725 / 2723 / 2727 at 0 / 27 / 70 °C) from res_high_po's second-order
+       coefficient and V_BE's curvature; no linear TC step removes it.
+     - medium
+     - Not in this change: a temperature reading from the same sensor, so that the reader takes out the
+       bow from a stored curve, is the next change (modes). conv_temp at 1.62 and 1.98 V tables the drift
+       at each supply.
+     - make conv-temp-supply (make conv-temp-supply on 2c477b1: 0.193, 0.189 and 0.187% at 1.62, 1.8 and 1.98 V).
+   * - U3
+     - tc_open could not detect a missing pull: the pins were driven to 100 before they were opened, so a
+       deleted pull left its pin at the code and the row read 0.000%.
+     - medium
+     - The opened pins are held towards the opposite code (011) through 1e15 Ohm, so that only the pulls
+       bring them to 100, in the ichg bench's operating point and in a power-up transient (bench
+       tc_open: two charge sources on one bandgap after a 1 us ramp, one with its pins open). A planted
+       fault removes the TC1 pull: the open source reads −1.16% at tt.
+     - tc_open and tc_open_powerup, every corner, CI; fault tc1_pull, CI.
+   * - U4
+     - The datasheet tabled the charge source from before the CTAT copy, and no crossing result of the
+       copy's loop.
+     - medium
+     - The charge-source table and its supply column are rerun on the repaired source at the three
+       corners and the crossings; ichg_loop at the crossings.
+     - ichg and ichg_loop at tt, ss_cold, ff_hot (sim) and at the crossings (make crossings) on e94411a;
+       the datasheet's tables name the runs.
+   * - U5
+     - The trim text overstated its resolution: a step is 1/(37 + code) of the current, 2.7% at codes
+       00000 and 00001, so rounding alone leaves ±1.35% there.
+     - medium
+     - The datasheet says so (±1.35% at the bottom codes, ±0.74% at the top) and tables the trim's reach
+       at TC 000, 100 and 111 at every corner.
+     - make trim-tc (make trim-tc on 2c477b1, doc/trim_tc.md: every corner, TC and C0 within ±1.17%).
+   * - U6
+     - The noise is five times the count's quantisation: 1.59 / 1.66 / 1.49 counts rms at tt / ss_cold /
+       ff_hot, mostly flicker noise of the amplifier and the core, and the comparator's channel
+       thermal noise over its bandwidth (about 88% of its variance lies above 100 kHz).
+     - medium
+     - Three attempts, each recorded in the design failures: the comparator's followers and loads at
+       four times their area (the loads kept; the followers went back, since at that size the lag
+       followed the ramp's slope); a low-pass of 2.38 MOhm and 5.2 pF on V_REF at the comparator's INM,
+       so that V_REF is filtered as the charge current is averaged (taken out: startup at ss_cold); the
+       charge source's turnaround at four times its area (kept). The aim of 0.5 count is not met: 1.64, 1.71 and 1.59 counts rms at tt, ss_cold and ff_hot on the kept design; the best figure reached, 1.22, 1.25 and 1.17 with the V_REF low-pass, missed startup at ss_cold. It stays in the pending list
+       with its best figure. The model's check of the estimate agrees within a quarter.
+     - make noise (make noise on 65c68ad; the attempts in design failures 72 to 74); make noise-check (1.47 counts rms over 200 model conversions at tt against the estimate's 1.64, on 65c68ad).
+   * - U7
+     - The copy's static error F − V_A had no bound, and the logic's energy took the gate-level bench's
+       window (531 us) in place of the transistor conversion's time.
+     - low
+     - A row copy_offset bounds F − V_A at every corner; the logic's energy is its power over the
+       transistor conversion's START-to-DONE time (flow bench, test figures-5).
+     - copy_offset, every corner, CI; conversion_energy, CI.
+   * - U8
+     - CI took 29.1 minutes: the carrier bench, about 10 minutes on one thread, ran last.
+     - low
+     - The carrier and conv benches are listed first, so they start first; the conv_supply bench takes about 3 minutes on three threads.
+     - .ci/run on a clean clone, its time in the README.
+
+The supply path and the noise: review of the plan
+-------------------------------------------------
+
+The plan of the change that answers U1 and U6 was reviewed before any circuit by a reviewer with no part
+in it, who built the plan's charge source in scratch decks on the kit (extracted core and amplifier) at
+tt, ss_cold, ff_hot and ff with 1.62 V at 70 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - V1
+     - The plan's longer OTA loads (two L=20 a side) left F − V_A moving 2.24 mV over 1.62 to 1.98 V at
+       tt (2.34 ss_cold, 2.14 ff_hot; L=80 too): the offset comes from the pair's drains, one following
+       VDDA through the diode load, the other held to ground by the follower's gate.
+     - high
+     - Cascoding the pair did not hold at ss_cold with 0.95 of its supply (od1 fell below the cascodes'
+       sources). The amplifier became two stages: both pair drains sit one lvt load V_SG under VDDA and
+       move together, and the second stage's PMOS repeats od1; a 1 pF Miller capacitor sets the loop.
+     - copy_offset (F − V_A at 0.95, 1 and 1.05 of the supply, at most 0.5 mV), every corner, CI; v2i_overshoot, v2i_peaking, CI.
+   * - V2
+     - With F − V_A flat, the charge current still moved +0.056% over 1.62 to 1.98 V at tt (+0.064%
+       ss_cold), about 0.013% for 5% of supply, above the ichg_supply row's 0.01%.
+     - medium
+     - Split per node: about 0.006% is ngspice's gmin (1 pS across each of the 68 output drain
+       junctions at ICH), 0.003 to 0.005% the turnaround's output cascode, +0.002% the core's units and
+       −0.002% the copy units. The output cascode is regulated (an lvt device holds NO at its V_GS, its
+       twin sets the input side), which takes out its share; the gmin share is the simulator's and is
+       stated beside the row.
+     - ichg_supply, every corner, CI.
+   * - V3
+     - A TC group switched off at its gate (pulled to VDDA) leaked 4.2% of a unit at ff, 1.62 V, 70 °C,
+       where the copy diode's V_SG is only 0.156 V: the TC weights shrank about 4% at ff hot.
+     - low
+     - Each copy unit has a regular-Vt cascode on the array's bias, and a TC group is switched at that
+       cascode's gate as the trim groups are: an off group leaks about 4.5e-17 A at ff with 1.62 V and
+       70 °C. The cascoded units carry 3% less at their lower V_SD, so the base has a 29th unit (code
+       100 gives 33 units) and the model's unit count follows.
+     - tc_open, trim, trim_nominal, model_temp and drift_transistor, CI; make trim-tc.
+   * - V4
+     - A low-pass of 30 us on V_REF at the comparator could not settle to 1e-6 by the PRE crossing of a
+       conversion started at READY (ff_hot, halved parasitics).
+     - low
+     - A low-pass of 2.38 MOhm and 5.2 pF (13 us alone, about 22 us at tt and 28 us at ss_cold behind
+       R_out and C_REF) settled INM to 9 uV at ss_cold 320 us after the ramp, but its capacitor loads
+       V_REF through R_out while the core starts: startup at ss_cold read 99.7 to 103.2 us over 30
+       samples against 100 us. Taken out; a filter that holds the startup row needs a bypass until
+       READY (a pin from the logic) or a faster start-up of the drawn core.
+     - bgr_start at ss_cold with the filter (sim on 24684b8) and without it (sim on 65c68ad: 44.6 to
+       51.6 us); startup, every corner, CI.
+   * - V5
+     - The plan's three noise attempts (comparator, V_REF low-pass, amplifier) could not reach 0.5 count
+       while the charge source's own 0.41 stayed.
+     - medium
+     - The third attempt aimed at the charge source's own noise: its turnaround units carried about half
+       of its 0.41 counts; at W=16 L=16 (the same W/L at four times the area) the charge source gives
+       0.35. The rest of the reference's noise sits in the drawn core and amplifier (Q1, the branch B
+       and V_REF branch mirror units, the amplifier's second stage and loads), whose change is left to
+       a change of those layouts.
+     - make noise on 65c68ad; the attempts in design failures 72 to 74
+
+Checked and sound by the reviewer's runs: copy groups switched at their gates hold flat against VDDA
+(0.005% ss_cold, 0.007% ff_hot, 0.004% ff 1.62 V 70 °C); headroom at ss_cold and at ff 1.62 V 70 °C; the
+gate passes conduct; the copy's loop with the longer loads stays stable (overshoot 0.91 / 0.48 / 1.36%,
+no peaking); start-up at ss_cold (ich_ready 0.014%); the count's base moves +0.09% with the copy (no
+bank change); the trim still reaches ff_hot with C0 −15%.

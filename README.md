@@ -79,14 +79,16 @@ from the project's root after `make all`.
 | tc_open (project's row): charge current with the TC pins open against code 100 (±0.1%) | +0.00004% | −0.00001% | +0.0004% | schematic charge source, extracted core; sim ichg on 973f264 |
 | ichg_supply (project's row): charge current at 0.95 and 1.05 of the supply, the larger change (±0.01%) | +0.0062% | −0.0066% | +0.0080% | schematic charge source, extracted core; sim ichg on 973f264 (about 0.006% of each is ngspice's gmin at ICH) |
 | copy_offset (project's row): the CTAT copy's F − V_A, largest magnitude at 0.95, 1 and 1.05 of the supply (at most 0.5 mV) | 0.038 mV | 0.055 mV | 0.026 mV | schematic charge source, extracted core; sim ichg on 973f264 |
+| tc_open_powerup (project's row): charge current after a 1 µs ramp with the TC pins open (each held towards 011 through 1e15 Ohm) against them driven to 100, at READY and at 300 µs (±0.1%) | +0.0013% | +0.0129% | 0.0000% | schematic charge source, extracted core; sim tc_open on e94411a |
+| count_supply (project's row): the interval at 1.62 and 1.98 V against 1.8 V, the larger change, whole circuit on transistors at the corner's temperature (±0.05%, tt; aim 0.02%) | +0.0095% | −0.0116% | −0.008% | extracted; sim conv_supply on e94411a at tt, on 65c68ad at ss_cold and ff_hot |
 | carrier_diff (project's row): COUNT on the carrier through a kit clkbuf_16 against the digital clock (at most 1 count, tt) | 0 (178 and 178) | 0 (199 and 199) | 0 (156 and 156) | extracted; CI at tt, sim carrier on 745a24d at ss_cold and ff_hot |
 | flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 49.08 ns; 0.097 ns | | | stock OpenROAD flow; CI |
 | flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
 | gates_bench, gates_reset, routed_gates_bench, routed_gates_reset (project's rows): the logic bench on the synthesised and the routed netlist (0 failed checks, 0 unknown outputs) | 0, 0; 0, 0 | | | Icarus with the kit's functional cell models; CI |
 | energy of one conversion at 30% RH, START to DONE: analog supply | 10.57 nJ | 9.35 nJ | 11.80 nJ | extracted; CI (model bench) |
 | conversion_energy (project's aim): the same with the switch buffers and the routed logic (at most 10 nJ, tt) | 20.66 nJ, unmet | | | extracted and routed logic; CI (flow bench) |
-| count noise, an estimate from .noise (no row) | 1.59 | 1.66 | 1.49 counts rms | extracted; `make noise` on 672a837 |
-| count noise on the model, seeded sources sized from the .noise spectra, 200 conversions (no row) | 1.69 counts rms (estimate 1.59) | | | core and amplifier extracted; `make noise-check` on 103d749 |
+| count noise, an estimate from .noise (no row; aim 0.5) | 1.64 | 1.71 | 1.59 counts rms | extracted; `make noise` on 65c68ad (best reached 1.22 / 1.25 / 1.17 with a V_REF low-pass that misses startup at ss_cold) |
+| count noise on the model, seeded sources sized from the .noise spectra, 200 conversions (no row) | 1.47 counts rms (estimate 1.64); means of 4 and 16: 0.68, 0.36 | | | core and amplifier extracted; `make noise-check` on 65c68ad |
 
 The block benches (ichg, cmp, sw) and the figures at the four crossings of the supply, temperature and
 process ranges are tabled in the datasheet, section "Operating conditions".
@@ -139,6 +141,9 @@ block runs at two supplies; the unmet aims stand in signoff/pending.
                        # self-checking bench on the gates and the logic's power from its activity
     make noise         # the count's noise, an estimate from .noise, at every corner
     make noise-check   # the estimate against 200 model conversions with seeded noise sources, at tt
+    make conv-supply   # the whole circuit at 1.62, 1.8 and 1.98 V at every corner (outside CI but tt)
+    make conv-temp-supply  # the drift over 0 to 70 C at each of those supplies, at tt
+    make trim-tc       # the trim's reach at TC 000, 100 and 111 at every corner; writes doc/trim_tc.md
     make plots         # the datasheet's plots into doc/plots/ (needs gnuplot; PLOTS= picks them)
 
 `.ci/run` installs what the project uses, calls `make test` and ends with 'N passed, N failed'.

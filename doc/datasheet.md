@@ -115,6 +115,39 @@ or the passives against the transistors:
 | ss_passlow_highv_hot | ss | 1.98 V | 70 °C | low |
 | ff_passhigh_lowv_cold | ff | 1.62 V | 0 °C | high |
 
+### The count against the supply
+
+A tag's rectified supply moves with the reader's field, and the trim at 1.8 V cannot hold a count that
+follows it. The bench conv_supply runs the whole circuit on transistors at 1.62, 1.8 and 1.98 V (VDDA and
+VDDD together, side by side), at the corner's temperature, 30% RH, default codes; the row count_supply
+holds the larger change of the measured interval against 1.8 V to 0.05% at tt (the aim is 0.02%, half a
+count).
+
+| corner | interval at 1.62 / 1.8 / 1.98 V (counts) | larger change | run |
+|---|---|---|---|
+| tt, 27 °C | 2725.0 / 2724.7 / 2724.7 | +0.0095% | sim conv_supply on e94411a |
+| ss, 0 °C | 3050.9 / 3050.6 / 3050.3 | −0.0116% | sim conv_supply on 65c68ad |
+| ff, 70 °C | 2370.2 / 2370.0 / 2369.8 | −0.008% | sim conv_supply on 65c68ad |
+
+Before the repair the count fell 0.24% from 1.8 to 1.62 V at tt (2715.9 / 2722.6 / 2726.4 counts, sim
+conv_supply on 7183166): 0.17% from the charge source's CTAT copy (its amplifier's offset and the series
+switches of its TC groups) and 0.07% from the comparator's offset (design failures 63 to 69 and 71). The charge
+current alone moves at most 0.008% for 5% of supply at any corner (ichg_supply), about 0.006% of which
+is ngspice's gmin across the output units' drain junctions.
+
+The drift over 0 to 70 °C at each supply (make conv-temp-supply at tt, the same whole-circuit conversion
+at 0, 27 and 70 °C; the aim is 0.25% at each):
+
+| supply | interval at 0 / 27 / 70 °C (counts) | drift over 0 to 70 °C |
+|---|---|---|
+| 1.62 V | 2726.2 / 2725.0 / 2730.2 | 0.193% |
+| 1.80 V | 2726.1 / 2724.7 / 2729.9 | 0.189% |
+| 1.98 V | 2725.9 / 2724.7 / 2729.8 | 0.187% |
+
+(make conv-temp-supply on 2c477b1.) The supply moves the interval by −0.005%, +0.010% and +0.013% at 0,
+27 and 70 °C (the larger change against 1.8 V). The bow has both ends high, as before the change, but
+its hot end rose: the drift at 1.8 V was 0.12% before (2725 / 2723 / 2727 counts, CI on fd06c81).
+
 ### Block figures at the corners and crossings
 
 Reference (bgr_tc, the core and the amplifier extracted from their layouts, loaded by the charge source
@@ -129,7 +162,7 @@ smallest V_SD − V_SDsat of the comparator's pair and tail, balanced at V_REF.
 | ff_hot | 0.90022 | 26.4 | 275 | 534 |
 | ss_lowv_cold | 0.89988 | 15.0 | 239 | 114 |
 | ff_lowv_hot | 0.90026 | 22.4 | 279 | 188 |
-| ss_passlow_highv_hot | 0.90038 | 16.0 | 403 | 455 |
+| ss_passlow_highv_hot | 0.90038 | 16.0 | 403 | 451 |
 | ff_passhigh_lowv_cold | 0.89931 | 20.3 | 407 | 111 |
 
 Comparator (cmp, biased from the extracted reference, input on 38.9 pF through 1 kOhm, output into the
@@ -141,10 +174,10 @@ half the supply, on ramps from 0.4 V (MEAS) and from 0 V (PRE).
 | tt | −1.1 | 308 / 308 / 309 | 309 / 312 / 310 |
 | ss_cold | −1.9 | 372 / 361 / 360 | 364 / 362 / 343 |
 | ff_hot | −0.7 | 350 / 344 / 339 | 345 / 335 / 319 |
-| ss_lowv_cold | −2.1 | 380 / 366 / 366 | 368 / 352 / 334 |
-| ff_lowv_hot | −1.5 | 348 / 352 / 350 | 351 / 348 / 341 |
-| ss_passlow_highv_hot | −0.9 | 365 / 358 / 357 | 366 / 354 / 336 |
-| ff_passhigh_lowv_cold | −1.7 | 350 / 347 / 345 | 344 / 337 / 330 |
+| ss_lowv_cold | +0.1 | 421 / 416 / 415 | 418 / 412 / 401 |
+| ff_lowv_hot | −0.5 | 496 / 481 / 479 | 487 / 470 / 443 |
+| ss_passlow_highv_hot | −0.1 | 479 / 464 / 463 | 470 / 454 / 432 |
+| ff_passhigh_lowv_cold | −0.3 | 485 / 469 / 468 | 476 / 458 / 432 |
 
 Charge source (ichg, biased from the reference, output held at 0.6 V). The currents are in nA. TC 000 /
 111 is the code-01101 current with the TC code at its ends (100 elsewhere). The supply column is the
@@ -153,24 +186,25 @@ copy's static error, the largest magnitude at 0.95, 1 and 1.05 times the supply.
 
 | corner | code 00000 | D0 / D1 / D2 / D3 / D4 | code 01101 | TC 000 / 111 | supply (%) | F − V_A (mV) | R_out, smallest step (GOhm) | DUMP (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 72.90 | 1.968 / 3.936 / 7.873 / 15.75 / 31.49 | 98.49 | 100.69 / 96.84 | −0.0061 / +0.0062 | 0.038 | 14.5 / 14.3 | 0.485 |
-| ss_cold | 65.15 | 1.759 / 3.518 / 7.035 / 14.07 / 28.14 | 88.01 | 90.13 / 86.43 | −0.0066 / +0.0056 | 0.055 | 14.4 / 14.4 | 0.526 |
-| ff_hot | 83.76 | 2.261 / 4.522 / 9.044 / 18.09 / 36.18 | 113.16 | 115.38 / 111.49 | −0.0072 / +0.0080 | 0.026 | 14.4 / 13.8 | 0.429 |
-| ss_lowv_cold | 74.08 | 2.000 / 4.001 / 8.001 / 16.00 / 32.01 | 100.09 | 102.49 / 98.28 | −0.0068 / +0.0046 | 0.055 | 14.4 / 14.3 | 0.531 |
-| ff_lowv_hot | 71.42 | 1.928 / 3.856 / 7.712 / 15.43 / 30.85 | 96.49 | 98.39 / 95.06 | −0.0069 / +0.0070 | 0.034 | 14.5 / 14.4 | 0.422 |
-| ss_passlow_highv_hot | 86.70 | 2.340 / 4.681 / 9.362 / 18.72 / 37.45 | 117.12 | 119.38 / 115.43 | −0.0065 / +0.0061 | 0.029 | 14.3 / 13.7 | 0.467 |
-| ff_passhigh_lowv_cold | 62.90 | 1.698 / 3.396 / 6.793 / 13.59 / 27.17 | 84.98 | 87.05 / 83.42 | −0.0060 / +0.0060 | 0.047 | 14.4 / 14.4 | 0.489 |
+| tt | 72.50 | 1.957 / 3.915 / 7.830 / 15.66 / 31.32 | 97.95 | 100.15 / 96.30 | −0.0061 / +0.0060 | 0.038 | 14.4 / 14.3 | 0.485 |
+| ss_cold | 64.77 | 1.749 / 3.497 / 6.995 / 13.99 / 27.98 | 87.50 | 89.61 / 85.92 | −0.0065 / +0.0056 | 0.055 | 14.4 / 14.3 | 0.526 |
+| ff_hot | 83.36 | 2.250 / 4.500 / 9.000 / 18.00 / 36.00 | 112.61 | 114.83 / 110.94 | −0.0076 / +0.0076 | 0.026 | 14.4 / 13.8 | 0.429 |
+| ss_lowv_cold | 73.65 | 1.989 / 3.977 / 7.955 / 15.91 / 31.82 | 99.50 | 101.91 / 97.70 | −0.0064 / +0.0049 | 0.055 | 14.4 / 14.3 | 0.531 |
+| ff_lowv_hot | 71.07 | 1.919 / 3.837 / 7.675 / 15.35 / 30.70 | 96.02 | 97.92 / 94.59 | −0.0070 / +0.0069 | 0.034 | 14.5 / 14.4 | 0.422 |
+| ss_passlow_highv_hot | 86.29 | 2.329 / 4.659 / 9.318 / 18.64 / 37.27 | 116.57 | 118.83 / 114.88 | −0.0064 / +0.0062 | 0.029 | 14.3 / 13.7 | 0.467 |
+| ff_passhigh_lowv_cold | 62.52 | 1.688 / 3.376 / 6.752 / 13.50 / 27.01 | 84.47 | 86.54 / 82.92 | −0.0059 / +0.0060 | 0.047 | 14.4 / 14.4 | 0.489 |
 
-These come from `signoff sim signoff/pitch_dew.toml ichg --corner CORNER` (tt, ss_cold, ff_hot) and
-`signoff sim benches/crossings.toml ichg --corner CROSSING` on 973f264. R_out is the simulator's, not
-the circuit's: ngspice puts gmin (1 pS) across the drain junction of each of the 68 output units at ICH,
+These come from `signoff sim signoff/pitch_dew.toml ichg --corner CORNER` (tt, ss_cold, ff_hot, on
+e94411a) and `signoff sim benches/crossings.toml ichg --corner CROSSING` (make crossings on e94411a).
+R_out is the simulator's, not the circuit's: ngspice puts gmin (1 pS) across the drain junction of each of the 68 output units at ICH,
 68 pS or 14.7 GOhm. The same conductance carries 0.006% of the supply column (68 pS times 5% of the
 supply, against the current), because the units' drain-to-well voltage moves with the supply while the
 output is held at 0.6 V. What remains of the supply column is within 0.002% at every corner.
 
-The copy's loop (ichg_loop on 973f264) overshoots 0.85%, 0.05% and 2.42% after a 10 mV step of VA at
-tt, ss_cold and ff_hot, and 0.22% to 1.63% at the crossings; its peaking is 0.05 dB at ff_hot, 0.0004 dB
-at ss_passlow_highv_hot and none elsewhere, and its bandwidth 150 to 206 kHz.
+The copy's loop (ichg_loop) overshoots 0.71%, 0.03% and 2.22% after a 10 mV step of VA at tt, ss_cold
+and ff_hot (sim on e94411a), with 0.04 dB of peaking at ff_hot, none at tt and ss_cold, and a bandwidth
+of 144 to 198 kHz; at the crossings it overshoots 0.17% to 1.40% with no peaking and a bandwidth of 146
+to 190 kHz (make crossings on e94411a).
 
 Switches (sw, gates driven through kit buffers). The on-resistances are at 0.9 V for S0 to S2 and at 0 V
 for S3 and S4, in kOhm; the leakages of the open switches with 0.9 V across are in pA (ngspice puts 1 pS
@@ -182,10 +216,10 @@ and Y when S1 and S2 open after EQ, and into Y when S4 opens.
 | tt | 14.8 / 5.28 / 5.28 / 2.63 / 2.63 | 0.23 / 0.23 / 0.09 / 0.09 | −1.37 / −1.35, +0.04 |
 | ss_cold | 48.3 / 24.3 / 24.3 / 2.92 / 2.92 | 0.02 / 0.02 / 1.09 / 1.09 | −0.59 / −0.58, +0.04 |
 | ff_hot | 6.68 / 2.62 / 2.62 / 2.60 / 2.60 | 4.56 / 4.56 / 1.80 / 1.80 | −2.88 / −2.82, +0.05 |
-| ss_lowv_cold | 48.3 / 24.3 / 24.3 / 2.92 / 2.92 | 0.02 / 0.02 / 1.09 / 1.09 | −0.59 / −0.58, +0.04 |
-| ff_lowv_hot | 20.1 / 8.31 / 8.31 / 3.18 / 3.18 | 4.56 / 4.56 / 3.96 / 3.96 | −1.51 / −1.48, +0.05 |
-| ss_passlow_highv_hot | 9.78 / 3.35 / 3.35 / 3.13 / 3.13 | 2.01 / 2.01 / 0.35 / 0.35 | −1.94 / −1.90, +0.06 |
-| ff_passhigh_lowv_cold | 22.2 / 10.1 / 10.1 / 2.39 / 2.39 | 0.05 / 0.05 / 1.11 / 1.11 | −1.20 / −1.18, +0.04 |
+| ss_lowv_cold | +0.1 | 421 / 416 / 415 | 418 / 412 / 401 |
+| ff_lowv_hot | −0.5 | 496 / 481 / 479 | 487 / 470 / 443 |
+| ss_passlow_highv_hot | −0.1 | 479 / 464 / 463 | 470 / 454 / 432 |
+| ff_passhigh_lowv_cold | −0.3 | 485 / 469 / 468 | 476 / 458 / 432 |
 
 Every block works at every crossing and keeps its design budgets there. Two figures sit near their
 budgets: X loses about 8.5 pA during MEAS at ff_lowv_hot (S2 and S3 together) against 10 pA, and the
@@ -226,18 +260,18 @@ TC[2:0] sets how much of the CTAT copy is taken from the charge source's bank. A
 current and a count that rises less with temperature: each step lowers the count's change from 27 to
 70 °C by about 0.08% and raises its change from 27 to 0 °C by about 0.05%. The trimmed count's drift over
 0 to 70 °C, the largest count less the smallest over the count at 27 °C, is tabled below (model, `make
-temperature` on 0d8a6cb, count and measured interval).
+temperature` on e94411a, count and measured interval; doc/temperature.md).
 
 | TC code | tt (%) | ss_cold (%) | ff_hot (%) |
 |---|---|---|---|
-| 000 | 0.499 / 0.507 | 0.654 / 0.638 | 0.458 / 0.445 |
-| 001 | 0.382 / 0.380 | 0.497 / 0.519 | 0.341 / 0.337 |
-| 010 | 0.266 / 0.263 | 0.380 / 0.402 | 0.264 / 0.256 |
-| 011 | 0.151 / 0.169 | 0.265 / 0.287 | 0.187 / 0.183 |
-| 100 | 0.113 / 0.097 | 0.188 / 0.194 | 0.224 / 0.233 |
-| 101 | 0.187 / 0.177 | 0.112 / 0.117 | 0.334 / 0.322 |
-| 110 | 0.297 / 0.287 | 0.186 / 0.161 | 0.442 / 0.420 |
-| 111 | 0.406 / 0.415 | 0.259 / 0.251 | 0.549 / 0.537 |
+| 000 | 0.575 / 0.588 | 0.574 / 0.619 | 0.610 / 0.629 |
+| 001 | 0.496 / 0.476 | 0.495 / 0.507 | 0.493 / 0.518 |
+| 010 | 0.341 / 0.355 | 0.417 / 0.390 | 0.415 / 0.415 |
+| 011 | 0.264 / 0.251 | 0.301 / 0.281 | 0.300 / 0.316 |
+| 100 | 0.188 / 0.178 | 0.187 / 0.188 | 0.224 / 0.233 |
+| 101 | 0.112 / 0.111 | 0.112 / 0.111 | 0.186 / 0.166 |
+| 110 | 0.185 / 0.191 | 0.148 / 0.156 | 0.184 / 0.190 |
+| 111 | 0.295 / 0.280 | 0.258 / 0.235 | 0.293 / 0.279 |
 
 The design default 100 keeps the drift within 0.25% at every corner, so most products need no second
 temperature. Where you need less, calibrate at a second temperature:
@@ -247,20 +281,13 @@ temperature. Where you need less, calibrate at a second temperature:
    counts rms), and compute e = N70 / N27 − 1.
 3. Set TC = 100 + round((e − 0.08%) / 0.08%), within 000 to 111, and search TRIM[4:0] again at 27 °C.
 
-On the model this picks 100, 101 and 100 at tt, ss_cold and ff_hot. The trim still reaches 2660 ± 1.5%
-at the ends of the TC code (model, nominal devices, `signoff sim signoff/pitch_dew.toml trim_tc --corner
-ss_cold,ff_hot` on 69d85c5; code, count, error):
-
-| die | TC 000 | TC 100 | TC 111 |
-|---|---|---|---|
-| ff_hot, C0 −15% | 00000, 2649, −0.41% | 00001, 2640, −0.75% | 00001, 2688, +1.05% |
-| ff_hot, C0 nominal | 00110, 2681, +0.79% | 00111, 2682, +0.83% | 01000, 2670, +0.38% |
-| ff_hot, C0 +15% | 01101, 2652, −0.30% | 01110, 2661, +0.04% | 01111, 2657, −0.11% |
-| ss_cold, C0 −15% | 01010, 2681, +0.79% | 01100, 2630, −1.13% | 01100, 2676, +0.60% |
-| ss_cold, C0 nominal | 10011, 2647, −0.49% | 10100, 2660, 0.00% | 10101, 2660, 0.00% |
-| ss_cold, C0 +15% | 11011, 2663, +0.11% | 11101, 2642, −0.68% | 11110, 2648, −0.45% |
-
-TC 000 on a fast die with a small sensor ends at the bottom TRIM code, with no room left for mismatch.
+On the model the least drift lies at 101, 101 and 110 at tt, ss_cold and ff_hot: since the charge
+source's repair (design failure 75) the default 100 sits one step from the flattest code at tt. Moving
+the default by one copy unit moves the count's base by about 0.5%, which the bank's unit count then
+re-centres; it is left for the next change of the charge source. The trim still reaches 2660 ± 1.5% at the ends of the TC code at every corner
+(model, nominal devices, C0 of 0.85, 1.00 and 1.15; doc/trim_tc.md, made by `make trim-tc` on 2c477b1):
+the largest error is +1.165% (tt, TC 000, C0 −15%). TC 000 on a fast die with a small sensor ends at the
+bottom TRIM code (ff_hot, C0 −15%: 00000, −0.41%), with no room left for mismatch.
 
 ## Results
 
@@ -299,13 +326,15 @@ specification's.
 | tc_open (project's row): charge current with the TC pins open against code 100 (±0.1%) | +0.00004% | −0.00001% | +0.0004% | schematic charge source, extracted core; sim ichg on 973f264 |
 | ichg_supply (project's row): charge current at 0.95 and 1.05 of the supply, the larger change (±0.01%) | +0.0062% | −0.0066% | +0.0080% | schematic charge source, extracted core; sim ichg on 973f264 (about 0.006% of each is ngspice's gmin at ICH) |
 | copy_offset (project's row): the CTAT copy's F − V_A, largest magnitude at 0.95, 1 and 1.05 of the supply (at most 0.5 mV) | 0.038 mV | 0.055 mV | 0.026 mV | schematic charge source, extracted core; sim ichg on 973f264 |
+| tc_open_powerup (project's row): charge current after a 1 µs ramp with the TC pins open (each held towards 011 through 1e15 Ohm) against them driven to 100, at READY and at 300 µs (±0.1%) | +0.0013% | +0.0129% | 0.0000% | schematic charge source, extracted core; sim tc_open on e94411a |
+| count_supply (project's row): the interval at 1.62 and 1.98 V against 1.8 V, the larger change, whole circuit on transistors at the corner's temperature (±0.05%, tt; aim 0.02%) | +0.0095% | −0.0116% | −0.008% | extracted; sim conv_supply on e94411a at tt, on 65c68ad at ss_cold and ff_hot |
 | carrier_diff (project's row): COUNT on the carrier through a kit clkbuf_16 against the digital clock (at most 1 count, tt) | 0 (178 and 178) | 0 (199 and 199) | 0 (156 and 156) | extracted; CI at tt, sim carrier on 745a24d at ss_cold and ff_hot |
 | flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 49.08 ns; 0.097 ns | | | stock OpenROAD flow; CI |
 | flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
 | gates_bench, gates_reset, routed_gates_bench, routed_gates_reset (project's rows): the logic bench on the synthesised and the routed netlist (0 failed checks, 0 unknown outputs) | 0, 0; 0, 0 | | | Icarus with the kit's functional cell models; CI |
 | energy of one conversion at 30% RH, START to DONE: analog supply | 10.57 nJ | 9.35 nJ | 11.80 nJ | extracted; CI (model bench) |
 | conversion_energy (project's aim): the same with the switch buffers and the routed logic (at most 10 nJ, tt) | 20.66 nJ, unmet | | | extracted and routed logic; CI (flow bench) |
-| count noise, an estimate from .noise (no row) | 1.59 | 1.66 | 1.49 counts rms | extracted; `make noise` on 672a837 |
+| count noise, an estimate from .noise (no row; aim 0.5) | 1.64 | 1.71 | 1.59 counts rms | extracted; `make noise` on 65c68ad (best reached 1.22 / 1.25 / 1.17 with a V_REF low-pass that misses startup at ss_cold) |
 
 ## Curves
 
@@ -423,37 +452,40 @@ about 11 minutes on one thread). The check runs the noise bench on the netlist o
 part of the spectra with a white level and five first-order decades from 1 Hz to 10 kHz, and drives
 seeded trrandom sources held for 0.2 µs into the model (benches/lib/model_noise.spice). The four sources
 are the comparator's threshold, V_REF's own part, the charge current's own part and the part that both
-share, which reaches V_REF through the gain and delay of the bench's common core transfer (0.854 and a
-26.5 kHz pole at tt). Between 1 Hz and 100 kHz the fitted sources give 1.41 counts rms against the
-estimate's 1.42. The model then runs 200 conversions at 30% RH and code 01101, in four groups of 50 back
+share, which reaches V_REF through the gain and delay of the bench's common core transfer (0.855 and a
+40.8 kHz pole at tt). Between 1 Hz and 100 kHz the fitted sources give 1.43 counts rms against the
+estimate's 1.41. The model then runs 200 conversions at 30% RH and code 01101, in four groups of 50 back
 to back, one every 532 µs. Each conversion seeds its own draws, and each group starts its flicker decades
 from fresh draws of their steady spread.
 
 | tt | counts rms |
 |---|---|
-| estimate from .noise, 1 Hz up | 1.59 |
-| the model's sources through its comparator pole (0.36 MHz) and the hold, predicted | 1.56 |
-| model, MEAS interval | 1.69 |
-| model, COUNT | 1.62 |
-| model with the sources off (8 conversions) | 0.10 |
+| estimate from .noise, 1 Hz up | 1.64 |
+| the model's sources through its comparator pole (0.27 MHz) and the hold, predicted | 1.54 |
+| model, MEAS interval | 1.47 |
+| model, COUNT | 1.51 |
+| model with the sources off (8 conversions) | 0.06 |
 
-The model's spread is 6% above the estimate and 8% above its own prediction, about 1.6 times the
-sampling error of 200 conversions (5%). Above 100 kHz, where the fit stops, the estimate holds 0.72 counts
-rms, nearly all from the comparator, and the model's white threshold source through its pole and hold
-0.66. Each source's rms over the run lies within 1% of its size.
+The model's spread is 10% below the estimate, inside the quarter that the check allows, and 5% below its
+own prediction, about the sampling error of 200 conversions (5%). The difference lies above 100 kHz,
+where the fit stops: there the estimate holds 0.84 counts rms, nearly all from the comparator over the
+bandwidth of its O2 node, while the model's white threshold source passes its comparator's single pole
+of 0.27 MHz and the hold, about 0.57. Each source's rms over the run lies within 1% of its size.
 
 | conversions averaged | model | predicted | single ÷ √n |
 |---|---|---|---|
-| 1 | 1.69 (200 conversions) | 1.56 | |
-| 4 | 0.89 (48 means) | 0.80 | 0.84 |
-| 16 | 0.41 (12 means) | 0.44 | 0.42 |
+| 1 | 1.47 (200 conversions) | 1.54 | |
+| 4 | 0.68 (48 means) | 0.78 | 0.73 |
+| 16 | 0.36 (12 means) | 0.41 | 0.37 |
 
 The prediction weights the sources' spectra with the kernel of the mean of n conversions 532 µs apart.
-It gains 1.93 for 4 conversions and 3.53 for 16, since noise below the averaging rate (about 120 Hz for
+It gains 1.98 for 4 conversions and 3.77 for 16, since noise below the averaging rate (about 120 Hz for
 16) does not average out. The model's means agree within their sampling error (10% for 48 means, 21% for
-12). (make noise-check at tt on 103d749, run folder build/signoff/pitch_dew.sim.noise_check, seeds 101 to
+12). (make noise-check at tt on 65c68ad, run folder build/signoff/pitch_dew.sim.noise_check, seeds 101 to
 300 with the sources on and 1 to 8 with them off; the blocks as the noise bench simulates them, with the
-core and amplifier extracted and the charge source, comparator and switches from their schematics.)
+core and amplifier extracted and the charge source, comparator and switches from their schematics. On
+103d749, before the repair of the charge source and the comparator: 1.69 counts rms against the
+estimate's 1.59.)
 
 ### Energy
 

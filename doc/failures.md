@@ -372,6 +372,12 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     (0.031 to 0.037% over 30 samples, bgr_start at ss_cold on 24684b8): kept there. The thermal half
     stays in any weak-inversion turnaround; a strong-inversion one would move NT and every device biased
     from it.
+75. **The drift on transistors at tt rose from 0.12 to 0.19%** (make conv-temp-supply on 2c477b1:
+    2726.1 / 2724.7 / 2729.9 counts at 0 / 27 / 70 °C, against 2725 / 2723 / 2727 in CI on fd06c81). The
+    hot end rose by about two counts with the repair of the charge source (cascoded copy units and a 29th
+    base unit) and of the comparator (its offset no longer moves over the corners). The share of each is
+    not split yet. It stays inside the drift aim of 0.25% at every supply; TC code 101 would flatten the
+    hot end by about 0.08% and raise the cold end by about 0.05%.
 
 ## Logic flow
 
