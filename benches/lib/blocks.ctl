@@ -44,6 +44,8 @@ alter vsel dc = 8
 * comparator on two ramps from 20 mV below V_REF, at 2.57 and 5.85 mV/us (the slowest MEAS and the
 * fastest PRE ramp): the input at the output's crossing is V_REF + offset + slope x lag
 * A dc sweep of INP took 1.7 s a point on the extracted core, so the offset comes from the ramps too.
+* Each ramp runs to its end and 2 us beyond, so offsets up to about +19 mV are caught; it stopped 2 us
+* after V_REF once, and a sample's offset above 4 mV gave no crossing.
 let vhalf = $s_vdd / 2
 set s_half = "$&vhalf"
 foreach sl 2570 5850
@@ -51,7 +53,7 @@ foreach sl 2570 5850
   let v1 = $s_vr + 0.02
   let t1 = 1u + 0.04 / $sl
   alter @vramp[pwl] = [ 0 $&v0 1u $&v0 $&t1 $&v1 ]
-  let t_stop = 1u + 0.02 / $sl + 2u
+  let t_stop = t1 + 2u
   tran 10n $&t_stop 0 100n
   let ty = -99
   meas tran ty when v(cmpb)=$s_half rise=1 td=1u

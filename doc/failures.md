@@ -378,6 +378,15 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     base unit) and of the comparator (its offset no longer moves over the corners). The share of each is
     not split yet. It stays inside the drift aim of 0.25% at every supply; TC code 101 would flatten the
     hot end by about 0.08% and raise the cold end by about 0.05%.
+76. **The comparator's random offset grew, and the model's block runs missed it** (CI on 13801ea: trim
+    gave no value in 26 of 90 runs, the same samples at every corner). The block runs take the
+    comparator's offset from two ramps that stopped 2 us after V_REF, so an offset above about 4 mV gave
+    no crossing. With the output stage's lvt mirror at W=2 L=2, in moderate inversion, its mismatch
+    reaches the input about three times as strongly as the regular W=2 L=4 mirror's did: sample 1 reads
+    +9.9 mV at ff_hot (sim trim with the fix below). The offset scales the gain and the trim takes it out, but
+    it uses the trim's range. Fix of the measurement: each ramp runs to its end and 2 us beyond (offsets
+    up to +19 mV). Not fixed in the circuit yet: a mirror in strong inversion (longer, narrower lvt
+    units) at the same lag.
 
 ## Logic flow
 
