@@ -12,7 +12,7 @@ review of the third landing U1 to U8, and the review of the plan of the supply a
 In the last column, *sim* is ``signoff sim signoff/pitch_dew.toml BENCH --corner C`` and *run* is
 ``signoff run`` on the configuration named; *CI* is the sign-off of commit |ci_commit| in .ci/run.
 
-.. |ci_commit| replace:: fd06c81
+.. |ci_commit| replace:: 504ab4d
 
 The plan: ordinary operation
 ----------------------------
@@ -637,8 +637,11 @@ not reach. Weighed on the product's scale: one count is about 0.95% RH, 0.04% of
    * - U8
      - CI took 29.1 minutes: the carrier bench, about 10 minutes on one thread, ran last.
      - low
-     - The carrier and conv benches are listed first, so they start first; the conv_supply bench takes about 3 minutes on three threads.
-     - .ci/run on a clean clone, its time in the README.
+     - The carrier and conv benches were listed first, but signoff starts the runs in its own order:
+       on 13801ea the carrier bench began about 22 minutes in, after bgr_start's 90 sample runs, and CI
+       took 41.2 minutes. Not met; it stays in the pending list (ci_time). The next step is to split the
+       carrier bench's two conversions into runs of their own.
+     - .ci/run on a clean clone: 41.2 min on 13801ea and 39.8 min on 504ab4d, 8 cores.
 
 The supply path and the noise: review of the plan
 -------------------------------------------------

@@ -46,7 +46,7 @@ Ports of the IP: VDDA, VSSA, VDDD, VSSD, CLK, RST_N, START, TRIM[4:0] (default 0
 
 Every figure says whether it comes from the schematic or the extracted layout (the core and the amplifier
 are extracted in every configuration; "extracted" below means those two, with the other blocks as
-schematic; "model" is the behavioural model). *CI* is the sign-off of commit fd06c81 in .ci/run on a
+schematic; "model" is the behavioural model). *CI* is the sign-off of commit 504ab4d in .ci/run on a
 clean clone; *sim* is `signoff sim signoff/pitch_dew.toml BENCH --corner C`
 from the project's root after `make all`.
 
@@ -54,39 +54,39 @@ from the project's root after `make all`.
 |---|---|---|---|---|
 | vref_tc: V_REF box TC, 0 to 70 °C (at most 75 ppm/°C) | 16.2 | 14.6 | 26.4 | extracted; CI (pitch_dew.toml and pd_bgr_core.toml) |
 | V_REF at the corner's temperature (0.900 V) | 0.90021 V | 0.90037 V | 0.90022 V | extracted; sim bgr_tc |
-| loop_pm: bandgap loop phase margin (at least 55°) | 70.8° | 70.2° | 71.8° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
+| loop_pm: bandgap loop phase margin (at least 55°) | 70.8° | 70.2° | 71.7° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
 | loop gain at low frequency; unity-gain frequency | 61.9 dB; 14.6 kHz | 63.2 dB; 14.5 kHz | 58.9 dB; 14.1 kHz | extracted; CI (bgr_loop's log) |
 | vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −1.51% to +1.90% (σ 0.57%): met, stretch met | | | extracted; CI. 300 samples: −1.99% to +2.10% (σ 0.68%), sim bgr_mc --samples 300 |
-| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 54.0 µs | 51.8 µs | 56.7 µs | extracted; sim bgr_start on 973f264 |
-| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; sim bgr_start on 973f264 |
-| ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0013% | +0.016% | −0.0018% | extracted; sim bgr_start on 973f264 (worst of 30 samples) |
-| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2723 | | | extracted; CI |
-| count_corners: the same at every corner (1968.4 to 3617.6) | 2723 | 3040 | 2370 | extracted; CI |
-| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.217 (−0.22) | 0.325 (−0.33) | 0.176 (−0.18) | extracted; CI (signed shift in brackets) |
-| split_shift (project's row): shift of the interval, C_p1 alone or C_p2 alone halved, the worse (at most 2 counts) | 0.895 (C_p1 +0.68, C_p2 −0.89) | 1.410 (+1.03, −1.41) | 0.719 (+0.61, −0.72) | extracted; CI (signed shifts in brackets) |
-| V_X − V_Y after EQ, nominal / C_p1 halved / C_p2 halved (design budget 50 µV) | 0.05 / −12.8 / 13.1 µV | −0.02 / −6.2 / 6.3 µV | 0.14 / −26.4 / 26.9 µV | extracted; CI |
-| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 10.97 µA | 9.69 µA | 12.60 µA | extracted; CI, average from the transient |
-| comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 534 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, datasheet) |
+| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 54.1 µs | 51.6 µs | 56.6 µs | extracted; CI on 504ab4d |
+| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI on 504ab4d (30 samples) |
+| ich_settle (project's row): charge current at READY against its final value (±0.1%) | +0.0019% to +0.0027% | +0.032% to +0.038% | −0.0027% to −0.0017% | extracted; CI on 504ab4d (30 samples) |
+| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2726 | | | extracted; CI on 504ab4d |
+| count_corners: the same at every corner (1968.4 to 3617.6) | 2726 | 3052 | 2371 | extracted; CI on 504ab4d |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.339 (−0.34) | 0.258 (−0.26) | 0.258 (−0.26) | extracted; CI on 504ab4d (signed shift in brackets) |
+| split_shift (project's row): shift of the interval, C_p1 alone or C_p2 alone halved, the worse (at most 2 counts) | 1.153 (C_p1 +0.77, C_p2 −1.15) | 1.749 (+1.37, −1.75) | 0.881 (+0.88, −0.80) | extracted; CI on 504ab4d (signed shifts in brackets) |
+| V_X − V_Y after EQ, nominal / C_p1 halved / C_p2 halved (design budget 50 µV) | 0.05 / −12.8 / 12.8 µV | 0.21 / −5.0 / 5.8 µV | 0.13 / −26.4 / 26.9 µV | extracted; CI on 504ab4d |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 11.20 µA | 9.99 µA | 12.77 µA | extracted; CI on 504ab4d, average from the transient |
+| comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 529 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, datasheet) |
 | logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (64 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
 | pd_bgr_core and pd_bgr_ea drawn: DRC, LVS, their row at every corner, planted fault | SIGNOFF PASS each | | | extracted; CI (pd_bgr_core.toml, pd_bgr_ea.toml) |
-| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.22% (2717 against 2723) | 0.23% (3033 against 3040) | 0.25% (2364 against 2370) | model and extracted; CI (model bench) |
-| trim: count after the production trim, worst of 30 samples and C0 of 0.85, 1.00 and 1.15 (±1.5%) | ±1.09% | −1.17% | +1.47% | model; CI (doc/trim.md) |
-| trim_nominal (project's row): the same without mismatch (±1.5%) | +0.94% | −1.13% | +0.83% | model; CI |
-| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 0.113%, met | | | model; CI |
-| trim_drift_corners (project's aim): the same at every corner, TC code 100 (at most 0.25%) | 0.113% | 0.188% | 0.224% | model; CI (doc/temperature.md) |
-| drift_transistor (project's row): interval over 0, 27 and 70 °C against 27 °C, default codes, whole circuit on transistors (at most 1%, tt) | 0.12% (2725, 2723, 2727) | | | extracted; CI (conv_temp) |
-| v2i_overshoot, v2i_peaking (project's rows): the CTAT copy's loop, step and sweep from its VA pin (at most 10%; at most 1 dB) | 0.85%; 0 dB | 0.05%; 0 dB | 2.42%; 0.05 dB | schematic charge source; sim ichg_loop on 973f264 |
-| tc_open (project's row): charge current with the TC pins open against code 100 (±0.1%) | +0.00004% | −0.00001% | +0.0004% | schematic charge source, extracted core; sim ichg on 973f264 |
-| ichg_supply (project's row): charge current at 0.95 and 1.05 of the supply, the larger change (±0.01%) | +0.0062% | −0.0066% | +0.0080% | schematic charge source, extracted core; sim ichg on 973f264 (about 0.006% of each is ngspice's gmin at ICH) |
-| copy_offset (project's row): the CTAT copy's F − V_A, largest magnitude at 0.95, 1 and 1.05 of the supply (at most 0.5 mV) | 0.038 mV | 0.055 mV | 0.026 mV | schematic charge source, extracted core; sim ichg on 973f264 |
-| tc_open_powerup (project's row): charge current after a 1 µs ramp with the TC pins open (each held towards 011 through 1e15 Ohm) against them driven to 100, at READY and at 300 µs (±0.1%) | +0.0013% | +0.0129% | 0.0000% | schematic charge source, extracted core; sim tc_open on e94411a |
-| count_supply (project's row): the interval at 1.62 and 1.98 V against 1.8 V, the larger change, whole circuit on transistors at the corner's temperature (±0.05%, tt; aim 0.02%) | +0.0095% | −0.0116% | −0.008% | extracted; sim conv_supply on e94411a at tt, on 65c68ad at ss_cold and ff_hot |
+| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.26% (2717.8 against 2724.8) | 0.23% | 0.30% | model and extracted; CI on 504ab4d (model bench) |
+| trim: count after the production trim, worst of 30 samples and C0 of 0.85, 1.00 and 1.15 (±1.5%) | −1.13% to +1.09% | −0.98% to +1.17% | −1.17% to +1.28% | model; CI on 504ab4d (doc/trim.md predates this change) |
+| trim_nominal (project's row): the same without mismatch (±1.5%) | +1.02% | −0.71% | −0.83% | model; CI on 504ab4d (the largest magnitude of C0 0.85, 1.00, 1.15) |
+| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 0.188%, met | | | model; CI on 504ab4d |
+| trim_drift_corners (project's aim): the same at every corner, TC code 100 (at most 0.25%) | 0.188% | 0.187% | 0.224% | model; CI on 504ab4d (doc/temperature.md, make temperature on e94411a) |
+| drift_transistor (project's row): interval over 0, 27 and 70 °C against 27 °C, default codes, whole circuit on transistors (at most 1%, tt) | 0.189% (2726, 2726, 2731) | | | extracted; CI on 504ab4d (conv_temp) |
+| v2i_overshoot, v2i_peaking (project's rows): the CTAT copy's loop, step and sweep from its VA pin (at most 10%; at most 1 dB) | 0.71%; 0 dB | 0.03%; 0 dB | 2.22%; 0.04 dB | schematic charge source; CI on 504ab4d |
+| tc_open (project's row): charge current with the TC pins open, each held towards 011 through 1e15 Ohm, against code 100 (±0.1%) | −0.00005% | +0.00003% | −0.00002% | schematic charge source, extracted core; CI on 504ab4d |
+| ichg_supply (project's row): charge current at 0.95 and 1.05 of the supply, the larger change (±0.01%) | −0.0061% | −0.0065% | +0.0076% | schematic charge source, extracted core; CI on 504ab4d (about 0.006% of each is ngspice's gmin at ICH) |
+| copy_offset (project's row): the CTAT copy's F − V_A, largest magnitude at 0.95, 1 and 1.05 of the supply (at most 0.5 mV) | 0.038 mV | 0.055 mV | 0.026 mV | schematic charge source, extracted core; CI on 504ab4d |
+| tc_open_powerup (project's row): charge current after a 1 µs ramp with the TC pins open (each held towards 011 through 1e15 Ohm) against them driven to 100, at READY and at 300 µs (±0.1%) | +0.0013% | +0.0129% | 0.0000% | schematic charge source, extracted core; CI on 504ab4d |
+| count_supply (project's row): the interval at 1.62 and 1.98 V against 1.8 V, the larger change, whole circuit on transistors at the corner's temperature (±0.05%, tt; aim 0.02%) | +0.0095% | −0.0116% | −0.008% | extracted; CI on 504ab4d at tt; sim conv_supply on 65c68ad at ss_cold and ff_hot |
 | carrier_diff (project's row): COUNT on the carrier through a kit clkbuf_16 against the digital clock (at most 1 count, tt) | 0 (178 and 178) | 0 (199 and 199) | 0 (156 and 156) | extracted; CI at tt, sim carrier on 745a24d at ss_cold and ff_hot |
 | flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 49.08 ns; 0.097 ns | | | stock OpenROAD flow; CI |
 | flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
 | gates_bench, gates_reset, routed_gates_bench, routed_gates_reset (project's rows): the logic bench on the synthesised and the routed netlist (0 failed checks, 0 unknown outputs) | 0, 0; 0, 0 | | | Icarus with the kit's functional cell models; CI |
-| energy of one conversion at 30% RH, START to DONE: analog supply | 10.57 nJ | 9.35 nJ | 11.80 nJ | extracted; CI (model bench) |
-| conversion_energy (project's aim): the same with the switch buffers and the routed logic (at most 10 nJ, tt) | 20.66 nJ, unmet | | | extracted and routed logic; CI (flow bench) |
+| energy of one conversion at 30% RH, START to DONE: analog supply | 10.81 nJ | 9.69 nJ | 11.90 nJ | extracted; CI on 504ab4d (model bench) |
+| conversion_energy (project's aim): the same with the switch buffers and the routed logic (at most 10 nJ, tt) | 21.07 nJ, unmet | | | extracted and routed logic; CI on 504ab4d (flow bench) |
 | count noise, an estimate from .noise (no row; aim 0.5) | 1.64 | 1.71 | 1.59 counts rms | extracted; `make noise` on 65c68ad (best reached 1.22 / 1.25 / 1.17 with a V_REF low-pass that misses startup at ss_cold) |
 | count noise on the model, seeded sources sized from the .noise spectra, 200 conversions (no row) | 1.47 counts rms (estimate 1.64); means of 4 and 16: 0.68, 0.36 | | | core and amplifier extracted; `make noise-check` on 65c68ad |
 
@@ -99,8 +99,8 @@ process ranges are tabled in the datasheet, section "Operating conditions".
 |---|---|---|
 | signoff run signoff/pd_bgr_core.toml | 35 s | CI on fd06c81 |
 | signoff run signoff/pd_bgr_ea.toml | 31 s | CI on fd06c81 |
-| signoff run signoff/pitch_dew.toml | 22.6 min: every bench 21.5 min, then the planted faults 1.2 min (29.3 min on 4ba29cb, when the trim fault ran the trim row's 90 runs) | CI on fd06c81 |
-| .ci/run, whole | 22.8 min (29.4 min on 4ba29cb, 43.8 min on a43f5e5, over 120 min on 630bbe2) | CI on fd06c81, 8 cores |
+| signoff run signoff/pitch_dew.toml | 39.6 min (40.9 min on 13801ea); signoff starts the runs in its own order, and the carrier bench (about 10 min on one thread) began about 22 min in (22.6 min on fd06c81) | CI on 504ab4d |
+| .ci/run, whole | 39.8 min on 504ab4d (287 passed, 0 failed) and 41.2 min on 13801ea, against the 25 aimed at (22.8 min on fd06c81, 29.4 min on 4ba29cb) | CI, 8 cores |
 | conv, four conversions and the 151 µs wait for READY, each corner on one thread | tt 4.5, ss_cold 4.7, ff_hot 4.1 min (77 to over 95 min on f7b5909) | CI on fd06c81, beside the other benches |
 | carrier: one conversion on the digital clock and one on the carrier through the kit's clock buffer, one thread | tt 9.2 min | CI on fd06c81 |
 | conv_temp: the whole circuit on transistors at 0, 27 and 70 °C, one thread each | 2.2 min | CI on fd06c81 |
@@ -115,7 +115,8 @@ clock inside the logic's wrapper, so it sets no time points, and COUNT is held b
 (design failures 48 and 49). The plan's 5 minutes are met. A model conversion hands over to Icarus at
 every carrier edge; across cores, with idle cores waking for each hand-over, it took about three times
 as long as on one, so every model session is now pinned to the CPU that the fewest other sessions hold
-(scripts/pdmodel.tcl, session_cpu). CI meets its 30 minutes. A trim run at tt takes 29.4 s on average
+(scripts/pdmodel.tcl, session_cpu). CI took 39.8 minutes on 504ab4d: it misses the 30 minutes that the
+house aims at and the 25 of review U8 (pending ci_time), and stays inside its 120. A trim run at tt takes 29.4 s on average
 but up to 35.5 s, and at ss_cold and ff_hot about half as long again as the 30 s aimed at, since they take
 block runs at two supplies; the unmet aims stand in signoff/pending.
 

@@ -251,8 +251,8 @@ the current at the code reached, so a step moves the count by 2.7% at codes 0000
 11111. Rounding to the nearer code alone then leaves up to ±1.35% at the bottom of the range and ±0.74%
 at the top, before the supply and temperature move the count.
 The codes run from 00000 (0.74 of nominal current) to 11111 (1.36), which covers the process corners, the
-mismatch and C0 within ±15%. At ff_hot with C0 of 0.85 the bottom code is close: one mismatch sample of
-30 ends at 00000 with +1.466% (doc/trim.md).
+mismatch and C0 within ±15%. At ff_hot with C0 of 0.85 the bottom code is close: in CI on 504ab4d the
+worst of 30 mismatch samples ends at 00000 with +1.28% (+1.466% in CI on fd06c81, doc/trim.md).
 
 ### The temperature code
 
@@ -293,7 +293,7 @@ bottom TRIM code (ff_hot, C0 −15%: 00000, −0.41%), with no room left for mis
 
 Every figure names the kind of netlist it comes from: *model* (the behavioural model), *schematic*, or
 *extracted* (the core and the amplifier extracted from their layouts, every other block schematic). *CI*
-is the sign-off of commit fd06c81 in .ci/run on a clean clone; *sim* is
+is the sign-off of commit 504ab4d in .ci/run on a clean clone; *sim* is
 `signoff sim signoff/pitch_dew.toml BENCH --corner C` on the same sources. The limits are the
 specification's.
 
@@ -301,39 +301,39 @@ specification's.
 |---|---|---|---|---|
 | vref_tc: V_REF box TC, 0 to 70 °C (at most 75 ppm/°C) | 16.2 | 14.6 | 26.4 | extracted; CI (pitch_dew.toml and pd_bgr_core.toml) |
 | V_REF at the corner's temperature (0.900 V) | 0.90021 V | 0.90037 V | 0.90022 V | extracted; sim bgr_tc |
-| loop_pm: bandgap loop phase margin (at least 55°) | 70.8° | 70.2° | 71.8° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
+| loop_pm: bandgap loop phase margin (at least 55°) | 70.8° | 70.2° | 71.7° | extracted; CI (pitch_dew.toml and pd_bgr_ea.toml) |
 | loop gain at low frequency; unity-gain frequency | 61.9 dB; 14.6 kHz | 63.2 dB; 14.5 kHz | 58.9 dB; 14.1 kHz | extracted; CI (bgr_loop's log) |
 | vref_spread: V_REF error, mean ± 3σ of 30 fixed-seed samples (±4%; stretch ±2.5%) | −1.51% to +1.90% (σ 0.57%): met, stretch met | | | extracted; CI. 300 samples: −1.99% to +2.10% (σ 0.68%), sim bgr_mc --samples 300 |
-| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 54.0 µs | 51.8 µs | 56.7 µs | extracted; sim bgr_start on 973f264 |
-| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; sim bgr_start on 973f264 |
-| ich_settle (project's row): charge current at READY against its final value (±0.1%) | −0.0013% | +0.016% | −0.0018% | extracted; sim bgr_start on 973f264 (worst of 30 samples) |
-| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2723 | | | extracted; CI |
-| count_corners: the same at every corner (1968.4 to 3617.6) | 2723 | 3040 | 2370 | extracted; CI |
-| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.217 (−0.22) | 0.325 (−0.33) | 0.176 (−0.18) | extracted; CI (signed shift in brackets) |
-| split_shift (project's row): shift of the interval, C_p1 alone or C_p2 alone halved, the worse (at most 2 counts) | 0.895 (C_p1 +0.68, C_p2 −0.89) | 1.410 (+1.03, −1.41) | 0.719 (+0.61, −0.72) | extracted; CI (signed shifts in brackets) |
-| V_X − V_Y after EQ, nominal / C_p1 halved / C_p2 halved (design budget 50 µV) | 0.05 / −12.8 / 13.1 µV | −0.02 / −6.2 / 6.3 µV | 0.14 / −26.4 / 26.9 µV | extracted; CI |
-| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 10.97 µA | 9.69 µA | 12.60 µA | extracted; CI, average from the transient |
-| comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 534 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, see Operating conditions) |
+| startup: V_REF within 1% after 1 µs and 1 ms ramps, worst of 30 samples (at most 100 µs) | 54.1 µs | 51.6 µs | 56.6 µs | extracted; CI on 504ab4d |
+| startup_final (project's row): final V_REF against 0.900 V (±5%) | −1.51% to +1.16% | −1.57% to +1.16% | −1.40% to +1.18% | extracted; CI on 504ab4d (30 samples) |
+| ich_settle (project's row): charge current at READY against its final value (±0.1%) | +0.0019% to +0.0027% | +0.032% to +0.038% | −0.0027% to −0.0017% | extracted; CI on 504ab4d (30 samples) |
+| count_typ: count at 30% RH, code 01101 (2580.2 to 2739.8, tt; aim 2719 to 2729) | 2726 | | | extracted; CI on 504ab4d |
+| count_corners: the same at every corner (1968.4 to 3617.6) | 2726 | 3052 | 2371 | extracted; CI on 504ab4d |
+| parasitic_shift: shift of the interval, both parasitics halved (at most 2 counts) | 0.339 (−0.34) | 0.258 (−0.26) | 0.258 (−0.26) | extracted; CI on 504ab4d (signed shift in brackets) |
+| split_shift (project's row): shift of the interval, C_p1 alone or C_p2 alone halved, the worse (at most 2 counts) | 1.153 (C_p1 +0.77, C_p2 −1.15) | 1.749 (+1.37, −1.75) | 0.881 (+0.88, −0.80) | extracted; CI on 504ab4d (signed shifts in brackets) |
+| V_X − V_Y after EQ, nominal / C_p1 halved / C_p2 halved (design budget 50 µV) | 0.05 / −12.8 / 12.8 µV | 0.21 / −5.0 / 5.8 µV | 0.13 / −26.4 / 26.9 µV | extracted; CI on 504ab4d |
+| idd_meas: VDDA current during MEAS (at most 12 µA, tt) | 11.20 µA | 9.99 µA | 12.77 µA | extracted; CI on 504ab4d, average from the transient |
+| comparator pair and tail balanced at V_REF, smallest V_SD − V_SDsat (design budget 100 mV) | 318 mV | 119 mV | 529 mV | schematic comparator; sim bgr_tc (111 mV or more at the crossings, see Operating conditions) |
 | logic_bench, logic_reset: failed checks; unknown outputs after reset (0; 0) | 0; 0 (64 checks) | | | Icarus, RTL with a behavioural front end; `make logic-bench` |
 | pd_bgr_core and pd_bgr_ea drawn: DRC, LVS, their row at every corner, planted fault | SIGNOFF PASS each | | | extracted; CI (pd_bgr_core.toml, pd_bgr_ea.toml) |
-| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.22% (2717 against 2723) | 0.23% (3033 against 3040) | 0.25% (2364 against 2370) | model and extracted; CI (model bench) |
-| trim: count after the production trim, worst of 30 samples and C0 of 0.85, 1.00 and 1.15 (±1.5%) | ±1.09% | −1.17% | +1.47% | model; CI (doc/trim.md) |
-| trim_nominal (project's row): the same without mismatch (±1.5%) | +0.94% | −1.13% | +0.83% | model; CI |
-| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 0.113%, met | | | model; CI |
-| trim_drift_corners (project's aim): the same at every corner, TC code 100 (at most 0.25%) | 0.113% | 0.188% | 0.224% | model; CI (doc/temperature.md) |
-| drift_transistor (project's row): interval over 0, 27 and 70 °C against 27 °C, default codes, whole circuit on transistors (at most 1%, tt) | 0.12% (2725, 2723, 2727) | | | extracted; CI (conv_temp) |
-| v2i_overshoot, v2i_peaking (project's rows): the CTAT copy's loop, step and sweep from its VA pin (at most 10%; at most 1 dB) | 0.85%; 0 dB | 0.05%; 0 dB | 2.42%; 0.05 dB | schematic charge source; sim ichg_loop on 973f264 |
-| tc_open (project's row): charge current with the TC pins open against code 100 (±0.1%) | +0.00004% | −0.00001% | +0.0004% | schematic charge source, extracted core; sim ichg on 973f264 |
-| ichg_supply (project's row): charge current at 0.95 and 1.05 of the supply, the larger change (±0.01%) | +0.0062% | −0.0066% | +0.0080% | schematic charge source, extracted core; sim ichg on 973f264 (about 0.006% of each is ngspice's gmin at ICH) |
-| copy_offset (project's row): the CTAT copy's F − V_A, largest magnitude at 0.95, 1 and 1.05 of the supply (at most 0.5 mV) | 0.038 mV | 0.055 mV | 0.026 mV | schematic charge source, extracted core; sim ichg on 973f264 |
-| tc_open_powerup (project's row): charge current after a 1 µs ramp with the TC pins open (each held towards 011 through 1e15 Ohm) against them driven to 100, at READY and at 300 µs (±0.1%) | +0.0013% | +0.0129% | 0.0000% | schematic charge source, extracted core; sim tc_open on e94411a |
-| count_supply (project's row): the interval at 1.62 and 1.98 V against 1.8 V, the larger change, whole circuit on transistors at the corner's temperature (±0.05%, tt; aim 0.02%) | +0.0095% | −0.0116% | −0.008% | extracted; sim conv_supply on e94411a at tt, on 65c68ad at ss_cold and ff_hot |
+| model_agree: model count against the whole circuit on transistors, 30% RH, code 01101 (at most 1%) | 0.26% (2717.8 against 2724.8) | 0.23% | 0.30% | model and extracted; CI on 504ab4d (model bench) |
+| trim: count after the production trim, worst of 30 samples and C0 of 0.85, 1.00 and 1.15 (±1.5%) | −1.13% to +1.09% | −0.98% to +1.17% | −1.17% to +1.28% | model; CI on 504ab4d (doc/trim.md predates this change) |
+| trim_nominal (project's row): the same without mismatch (±1.5%) | +1.02% | −0.71% | −0.83% | model; CI on 504ab4d (the largest magnitude of C0 0.85, 1.00, 1.15) |
+| trim_drift (stretch): trimmed count drift over 0 to 70 °C (at most 1%, tt) | 0.188%, met | | | model; CI on 504ab4d |
+| trim_drift_corners (project's aim): the same at every corner, TC code 100 (at most 0.25%) | 0.188% | 0.187% | 0.224% | model; CI on 504ab4d (doc/temperature.md, make temperature on e94411a) |
+| drift_transistor (project's row): interval over 0, 27 and 70 °C against 27 °C, default codes, whole circuit on transistors (at most 1%, tt) | 0.189% (2726, 2726, 2731) | | | extracted; CI on 504ab4d (conv_temp) |
+| v2i_overshoot, v2i_peaking (project's rows): the CTAT copy's loop, step and sweep from its VA pin (at most 10%; at most 1 dB) | 0.71%; 0 dB | 0.03%; 0 dB | 2.22%; 0.04 dB | schematic charge source; CI on 504ab4d |
+| tc_open (project's row): charge current with the TC pins open, each held towards 011 through 1e15 Ohm, against code 100 (±0.1%) | −0.00005% | +0.00003% | −0.00002% | schematic charge source, extracted core; CI on 504ab4d |
+| ichg_supply (project's row): charge current at 0.95 and 1.05 of the supply, the larger change (±0.01%) | −0.0061% | −0.0065% | +0.0076% | schematic charge source, extracted core; CI on 504ab4d (about 0.006% of each is ngspice's gmin at ICH) |
+| copy_offset (project's row): the CTAT copy's F − V_A, largest magnitude at 0.95, 1 and 1.05 of the supply (at most 0.5 mV) | 0.038 mV | 0.055 mV | 0.026 mV | schematic charge source, extracted core; CI on 504ab4d |
+| tc_open_powerup (project's row): charge current after a 1 µs ramp with the TC pins open (each held towards 011 through 1e15 Ohm) against them driven to 100, at READY and at 300 µs (±0.1%) | +0.0013% | +0.0129% | 0.0000% | schematic charge source, extracted core; CI on 504ab4d |
+| count_supply (project's row): the interval at 1.62 and 1.98 V against 1.8 V, the larger change, whole circuit on transistors at the corner's temperature (±0.05%, tt; aim 0.02%) | +0.0095% | −0.0116% | −0.008% | extracted; CI on 504ab4d at tt; sim conv_supply on 65c68ad at ss_cold and ff_hot |
 | carrier_diff (project's row): COUNT on the carrier through a kit clkbuf_16 against the digital clock (at most 1 count, tt) | 0 (178 and 178) | 0 (199 and 199) | 0 (156 and 156) | extracted; CI at tt, sim carrier on 745a24d at ss_cold and ff_hot |
 | flow_setup, flow_hold: worst slack of the routed logic, slow and fast Liberty, 5% derate (at least 0) | 49.08 ns; 0.097 ns | | | stock OpenROAD flow; CI |
 | flow_violations: routing DRC and antenna violations (0) | 0 | | | stock OpenROAD flow; CI |
 | gates_bench, gates_reset, routed_gates_bench, routed_gates_reset (project's rows): the logic bench on the synthesised and the routed netlist (0 failed checks, 0 unknown outputs) | 0, 0; 0, 0 | | | Icarus with the kit's functional cell models; CI |
-| energy of one conversion at 30% RH, START to DONE: analog supply | 10.57 nJ | 9.35 nJ | 11.80 nJ | extracted; CI (model bench) |
-| conversion_energy (project's aim): the same with the switch buffers and the routed logic (at most 10 nJ, tt) | 20.66 nJ, unmet | | | extracted and routed logic; CI (flow bench) |
+| energy of one conversion at 30% RH, START to DONE: analog supply | 10.81 nJ | 9.69 nJ | 11.90 nJ | extracted; CI on 504ab4d (model bench) |
+| conversion_energy (project's aim): the same with the switch buffers and the routed logic (at most 10 nJ, tt) | 21.07 nJ, unmet | | | extracted and routed logic; CI on 504ab4d (flow bench) |
 | count noise, an estimate from .noise (no row; aim 0.5) | 1.64 | 1.71 | 1.59 counts rms | extracted; `make noise` on 65c68ad (best reached 1.22 / 1.25 / 1.17 with a V_REF low-pass that misses startup at ss_cold) |
 
 ## Curves
@@ -354,9 +354,10 @@ V_REF against temperature at the three corners, extracted (sim bgr_tc at tt, ss_
 ![V_REF against temperature](plots/vref_temp.png)
 
 The trimmed count's error over the 30 mismatch samples and the three sensors (C0 at 0.85, 1.00 and 1.15
-of nominal) at tt, ss_cold and ff_hot, model (the trim row in CI on fd06c81). The worst is +1.47% at
-ff_hot, sample 24 with C0 of 0.85, which ends on the bottom code; the table by corner and C0 is in
-doc/trim.md (`make trim-sweep`, the same figures).
+of nominal) at tt, ss_cold and ff_hot, model (the trim row in CI on fd06c81, before this change). The
+worst was +1.47% at ff_hot, sample 24 with C0 of 0.85, which ends on the bottom code; the table by corner
+and C0 is in doc/trim.md (`make trim-sweep`, the same figures). In CI on 504ab4d, with the repaired charge
+source and comparator, the trim row reads −1.17% to +1.28% (the plot was not redrawn).
 
 ![trimmed count error](plots/trim_error.png)
 
@@ -489,20 +490,23 @@ estimate's 1.59.)
 
 ### Energy
 
-One conversion at 30% RH, from START to DONE, takes 20.66 nJ at tt. The analog supply draws
-10.57 nJ, the routed logic 10.09 nJ, and the buffers between the logic and the switches 2 pJ (the flow
-bench in CI on fd06c81; the conversion lasts 541 us). Between conversions, with the carrier running, the
-logic draws 2.84 uW. Kit clock gates stop each group of registers outside the phases that use it, so
-only START's synchroniser and the first gate see every carrier edge. The analog and buffer figures come from the whole circuit on transistors; the
-logic's from OpenROAD's power report on the routed netlist, with the gate-level bench's activity over one
-conversion. The project's aim of 10 nJ is not met: the analog supply alone exceeds it.
+One conversion at 30% RH, from START to DONE, takes 21.07 nJ at tt. The analog supply draws
+10.81 nJ, the routed logic 10.27 nJ, and the buffers between the logic and the switches 2 pJ (the flow
+bench in CI on 504ab4d; the logic's power over the transistor conversion's START-to-DONE time). Before
+this change it took 20.66 nJ (CI on fd06c81): the repaired charge source's bias branches and the
+comparator's output stage add about 0.2 uA (idd_meas 10.97 to 11.20 uA at tt). Between conversions, with the carrier running, the logic
+draws 2.84 uW (fd06c81). Kit clock gates stop each group of registers outside the phases that use it, so
+only START's synchroniser and the first gate see every carrier edge. The analog and buffer figures come
+from the whole circuit on transistors; the logic's from OpenROAD's power report on the routed netlist,
+with the gate-level bench's activity over one conversion. The project's aim of 10 nJ is not met: the
+analog supply alone exceeds it.
 
 | energy of one conversion, tt | nJ |
 |---|---|
-| analog supply (VDDA) | 10.57 |
+| analog supply (VDDA) | 10.81 |
 | switch and input buffers (VDDD) | 0.002 |
-| logic, routed | 10.09 |
-| total | 20.66 |
+| logic, routed | 10.27 |
+| total | 21.07 |
 
 | logic power at 13.56 MHz (uW) | slow | typical | fast |
 |---|---|---|---|
@@ -546,11 +550,11 @@ within 0.03% at tt, ss_cold and ff_hot (sim bgr_step, outside CI).
 
 | corner | model | transistors | difference (row at most 1%) |
 |---|---|---|---|
-| tt | 2717 | 2723 | 0.22% |
-| ss_cold | 3033 | 3040 | 0.23% |
-| ff_hot | 2364 | 2370 | 0.25% |
+| tt | 2717.8 | 2724.8 | 0.26% |
+| ss_cold | 3043.6 | 3050.6 | 0.23% |
+| ff_hot | 2363.1 | 2370.1 | 0.30% |
 
-(model bench in CI on fd06c81)
+(measured intervals in counts, model bench in CI on 504ab4d)
 
 ## Logic implementation
 
