@@ -330,7 +330,8 @@ XR3_212 r3_211 VSSA VSSA sky130_fd_pr__res_high_po_0p69 L=23.76
 * a switch in series, and a TC group is switched at its cascode's gate as the trim groups are. A disabled
 * group leaks under 1e-16 A; a gate-switched lvt unit leaked 4% of a unit at ff with 1.62 V and 70 C.
 * At a V_SD of about 0.3 V a unit carries 3% less than with its drain on VBP2, so the base has a 29th
-* unit: TC code 100 gives 33 units, the share that flattens the count at tt.
+* unit: TC code 100 gives 33 units, the share that flattened the count at tt before the cascodes. On the
+* model 101 is now the flatter code at tt.
 XMPD  VPC   VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=112 mult=112
 XMPB  nsb   VPC   VDDA  VDDA sky130_fd_pr__pfet_01v8_lvt W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=29 mult=29  $ base, always on
 XMSB  VBP2  VBPC2 nsb   VDDA sky130_fd_pr__pfet_01v8 W=2 L=8 AD=0.58 AS=0.58 PD=4.58 PS=4.58 m=29 mult=29  $ regular Vt: off at V_SG = 0 at ff_hot
