@@ -7,7 +7,8 @@ kind); a second review of the plan added four cases; the review of the first lan
 added R1 to R6; the work that drew the core and the amplifier added N1 to N7; the model, the trim and
 the logic's flow added M1 to M7, and the work that brought CI back inside its time M8 to M10. The
 review of the second landing added S1 to S7, the review of the plan of the temperature trim T1 to T6, the
-review of the third landing U1 to U8, and the review of the plan of the supply and noise repair V1 to V5.
+review of the third landing U1 to U8, the review of the plan of the supply and noise repair V1 to V5, and
+the review of the datasheet W1.
 
 In the last column, *sim* is ``signoff sim signoff/pitch_dew.toml BENCH --corner C`` and *run* is
 ``signoff run`` on the configuration named; *CI* is the sign-off of commit |ci_commit| in .ci/run.
@@ -714,3 +715,22 @@ Checked and sound by the reviewer's runs: copy groups switched at their gates ho
 gate passes conduct; the copy's loop with the longer loads stays stable (overshoot 0.91 / 0.48 / 1.36%,
 no peaking); start-up at ss_cold (ich_ready 0.014%); the count's base moves +0.09% with the copy (no
 bank change); the trim still reaches ff_hot with C0 −15%.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 33 33
+
+   * - tag
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - answered by
+   * - W1
+     - Comparator rows predated its output stage; no steady supply during a conversion; READY ignored a
+       capacitor on VREF.
+     - medium
+     - Stale rows removed, lag about 0.4 µs; both conditions stated.
+     - make crossings on e94411a.

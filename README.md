@@ -34,7 +34,7 @@ the project's shared documents.
 | pd_bgr_core | cells/pd_bgr_core.spice, layout/pd_bgr_core.tcl | Banba core, three 1 µA branches of eight cascoded W=8 L=20 PMOS units, Q1:Q2 = 1:8, every resistor a count of one res_high_po unit, start-up that releases on the PTAT drop across R1 |
 | pd_bgr_ea | cells/pd_bgr_ea.spice, layout/pd_bgr_ea.tcl | two-stage Miller amplifier, low-Vt input pair of 1800 µm² a side in its own well, 30 pF MIM compensation |
 | pd_ichg | cells/pd_ichg.spice | cascoded charge source, 37 + 1/2/4/8/16 units of 1.96 nA: four core units less a CTAT copy (V_A across 212 resistor units held by a two-stage amplifier, 29 + 1/2/4 cascoded copy units on TC[2:0]) into 215, every ratio a count of one device geometry; start-up kick; DUMP sink |
-| pd_cmp | cells/pd_cmp.spice | regular-Vt PMOS pair behind matched lvt NMOS followers, V_REF low-pass (2.38 MOhm, 5.2 pF) at INM, linear diode-loaded preamplifier, 2:1 current-comparison stage that trips at a replica of its mirror's diode, so its offset ignores the supply; lag about 0.4 µs |
+| pd_cmp | cells/pd_cmp.spice | regular-Vt PMOS pair behind matched lvt NMOS followers, linear diode-loaded preamplifier, 2:1 current-comparison stage that trips at a replica of its mirror's diode, so its offset ignores the supply; lag about 0.4 µs |
 | pd_sw | cells/pd_sw.spice | S0..S4: transmission gates with half-size dummies, make-before-break steering of ICH, S3, S4 and dummies on VSSA, dummy load on Y |
 | pd_bgr, pd_afe | cells/pd_bgr.spice, cells/pd_afe.spice | levels above (core and amplifier; all five blocks), included by the benches |
 | pd_logic | rtl/pd_logic.sv | RESET, PRE, EQ, ELIM, MEAS, DONE with break-before-make gaps; PRE's end opens S0 asynchronously on cmp, S1 and S2 stay closed through EQ |

@@ -50,7 +50,7 @@ production trim at 27 °C takes out their spread, and the temperature code keeps
 The comparator's offset moves both crossings alike and only scales the gain. Its delay does not cancel
 in full: PRE overcharges X and Y for the comparator's lag t_d, and the interval gains
 t_d C_p2 / (C_p1 + C_p2), which moves when the parasitics split unevenly. The comparator is therefore
-built for a short lag (about 0.3 us) rather than a small offset, and EQ keeps the switches' on-resistance
+built for a short lag (about 0.4 µs) rather than a small offset, and EQ keeps the switches' on-resistance
 out of the voltage that C_RH holds after PRE. At the split that the sensor is built for (C_p1 = C_p2)
 halving both parasitics shifts the count by 0.2 to 0.3; C_p1 or C_p2 halved alone by up to 1.4 (CI on
 fd06c81), and a 4:1 split by up to 2.1 counts at ss_cold (doc/split_sweep.md, make sweep-split on
@@ -68,7 +68,7 @@ fd06c81), and a 4:1 split by up to 2.1 counts at ss_cold (doc/split_sweep.md, ma
 | TRIM[4:0] | input | charge current code, static; 01101 is nominal, each step 2% |
 | TC[2:0] | input | temperature code of the charge current, static; 100 is the design default, and open pins read 100 once the reference runs |
 | X, Y | analog | sensor terminals; X carries the charge current |
-| VREF | output | 0.900 V from about 0.9 MOhm, for capacitive loads only |
+| VREF | output | 0.900 V from about 0.9 MOhm, for capacitive loads only. READY's delay assumes no capacitor on VREF: a capacitor C there settles with a time constant of about 0.9 MOhm × C, which READY does not wait for. |
 | COUNT[11:0] | output | result, saturating at 4095, valid while DONE is high |
 | DONE | output | the conversion has ended |
 | ERR | output | the conversion timed out (COUNT = 4095) |
@@ -98,7 +98,7 @@ carrier --corner tt,ss_cold,ff_hot -j 3`; CI runs tt, the row carrier_diff):
 
 | quantity | range |
 |---|---|
-| supply VDDA, VDDD | 1.62 to 1.98 V |
+| supply VDDA, VDDD | 1.62 to 1.98 V. Hold VDDA and VDDD steady from START to DONE. The count is characterised with static supplies only, and V_REF and the charge current follow a supply that steps or ripples during a conversion, which moves the count by many counts. |
 | temperature | 0 to 70 °C |
 | carrier | 13.56 MHz |
 | sensor | C_RH = 21.54 pF (1 + 0.0004 RH/%), 17.09 pF from each terminal to ground |
@@ -121,7 +121,9 @@ A tag's rectified supply moves with the reader's field, and the trim at 1.8 V ca
 follows it. The bench conv_supply runs the whole circuit on transistors at 1.62, 1.8 and 1.98 V (VDDA and
 VDDD together, side by side), at the corner's temperature, 30% RH, default codes; the row count_supply
 holds the larger change of the measured interval against 1.8 V to 0.05% at tt (the aim is 0.02%, half a
-count).
+count). Hold VDDA and VDDD steady from START to DONE. The count is characterised with static supplies
+only, and V_REF and the charge current follow a supply that steps or ripples during a conversion, which
+moves the count by many counts.
 
 | corner | interval at 1.62 / 1.8 / 1.98 V (counts) | larger change | run |
 |---|---|---|---|
@@ -167,13 +169,11 @@ smallest V_SD − V_SDsat of the comparator's pair and tail, balanced at V_REF.
 
 Comparator (cmp, biased from the extracted reference, input on 38.9 pF through 1 kOhm, output into the
 kit buffer). The lag runs from the input crossing V_REF plus the offset to the buffer's output crossing
-half the supply, on ramps from 0.4 V (MEAS) and from 0 V (PRE).
+half the supply, on ramps from 0.4 V (MEAS) and from 0 V (PRE). The table holds the crossings only
+(make crossings on e94411a).
 
-| corner | offset (mV) | lag, MEAS 2.57 / 3.22 / 3.30 mV/us (ns) | lag, PRE 2.93 / 3.81 / 5.85 mV/us (ns) |
+| crossing | offset (mV) | lag, MEAS 2.57 / 3.22 / 3.30 mV/us (ns) | lag, PRE 2.93 / 3.81 / 5.85 mV/us (ns) |
 |---|---|---|---|
-| tt | −1.1 | 308 / 308 / 309 | 309 / 312 / 310 |
-| ss_cold | −1.9 | 372 / 361 / 360 | 364 / 362 / 343 |
-| ff_hot | −0.7 | 350 / 344 / 339 | 345 / 335 / 319 |
 | ss_lowv_cold | +0.1 | 421 / 416 / 415 | 418 / 412 / 401 |
 | ff_lowv_hot | −0.5 | 496 / 481 / 479 | 487 / 470 / 443 |
 | ss_passlow_highv_hot | −0.1 | 479 / 464 / 463 | 470 / 454 / 432 |
@@ -216,10 +216,6 @@ and Y when S1 and S2 open after EQ, and into Y when S4 opens.
 | tt | 14.8 / 5.28 / 5.28 / 2.63 / 2.63 | 0.23 / 0.23 / 0.09 / 0.09 | −1.37 / −1.35, +0.04 |
 | ss_cold | 48.3 / 24.3 / 24.3 / 2.92 / 2.92 | 0.02 / 0.02 / 1.09 / 1.09 | −0.59 / −0.58, +0.04 |
 | ff_hot | 6.68 / 2.62 / 2.62 / 2.60 / 2.60 | 4.56 / 4.56 / 1.80 / 1.80 | −2.88 / −2.82, +0.05 |
-| ss_lowv_cold | +0.1 | 421 / 416 / 415 | 418 / 412 / 401 |
-| ff_lowv_hot | −0.5 | 496 / 481 / 479 | 487 / 470 / 443 |
-| ss_passlow_highv_hot | −0.1 | 479 / 464 / 463 | 470 / 454 / 432 |
-| ff_passhigh_lowv_cold | −0.3 | 485 / 469 / 468 | 476 / 458 / 432 |
 
 Every block works at every crossing and keeps its design budgets there. Two figures sit near their
 budgets: X loses about 8.5 pA during MEAS at ff_lowv_hot (S2 and S3 together) against 10 pA, and the
