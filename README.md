@@ -102,7 +102,7 @@ process ranges are tabled in the datasheet, section "Operating conditions".
 | signoff run signoff/pitch_dew.toml | 39.6 min (40.9 min on 13801ea); signoff starts the runs in its own order, and the carrier bench (about 10 min on one thread) began about 22 min in (22.6 min on fd06c81) | CI on 504ab4d |
 | .ci/run, whole | 39.8 min on 504ab4d (287 passed, 0 failed) and 41.2 min on 13801ea, against the 25 aimed at (22.8 min on fd06c81, 29.4 min on 4ba29cb) | CI, 8 cores |
 | conv, four conversions and the 151 µs wait for READY, each corner on one thread | tt 4.5, ss_cold 4.7, ff_hot 4.1 min (77 to over 95 min on f7b5909) | CI on fd06c81, beside the other benches |
-| carrier: one conversion on the digital clock and one on the carrier through the kit's clock buffer, one thread | tt 9.2 min | CI on fd06c81 |
+| carrier: one conversion on the digital clock and one on the carrier through the kit's clock buffer, one thread | tt 22.2 min among CI's other runs, 13.7 min in signoff sim (11.6 of them the conversion on the carrier) | .ci/run on a clean clone of 5a2e374; signoff sim carrier on 5a2e374 |
 | conv_temp: the whole circuit on transistors at 0, 27 and 70 °C, one thread each | 2.2 min | CI on fd06c81 |
 | model bench: block runs, one model conversion, one whole-circuit conversion on transistors | tt 2.7, ss_cold 2.7, ff_hot 2.6 min | CI on fd06c81 |
 | one model conversion, one thread, pinned to one CPU | 0.72 to 1.39 s | CI on fd06c81 (trim and model bench) |

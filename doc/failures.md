@@ -420,3 +420,14 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     conversion, and the altered pulse lost its breakpoints, so the step stepped over edges. Fix: all three
     are sources written in the deck, timed from a carrier start after the latest first conversion; the
     run stops if the first conversion reaches it (f2ea9ed).
+77. **CI failed after 60 minutes on 5a2e374** (the system's CI, with the same runs as the submission before,
+    which passed in 42.5 minutes). Its printed tail shows the spec check failed and names no row. In a clean
+    clone's CI of 5a2e374 the carrier run took 22.2 of its 30 minutes and no other run more than 0.4 of its
+    own (conv_supply 5.7 of 15, conv at ss_cold 6.1 of 20); with its time-out set to one minute, signoff sim
+    gives the row as not measured and the spec check fails. Cause, from the run times (the tail does not
+    show it): the carrier run's margin. The conversion on the carrier takes about 11.6 of the run's 13.7
+    minutes at tt (signoff sim on 5a2e374), since the kit's clock buffer switching sets steps of 14 ps at
+    every edge, 95 to 134 time points a carrier cycle at 5.9 ms each (rusage on a copy of the deck);
+    power-up and the conversion on the digital clock take 1.2 minutes. Fix: the carrier run's time-out is 60
+    minutes. Running the two conversions apart would save about a minute, so it no longer stands as the next
+    step for CI's time.
