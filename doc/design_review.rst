@@ -643,8 +643,8 @@ not reach. Weighed on the product's scale: one count is about 0.95% RH, 0.04% of
        took 41.2 minutes. Not met; it stays in the pending list (ci_time). Its conversion on the carrier
        takes about 12 of the run's 14 minutes, so running its two conversions apart would save about a
        minute (design failure 77); shorter trim runs would start it sooner.
-     - .ci/run on a clean clone: 41.2 min on 13801ea, 39.8 min on 504ab4d and 48.6 min on 5a2e374, 8 cores;
-       signoff sim carrier on 5a2e374.
+     - .ci/run on a clean clone: 41.2 min on 13801ea, 39.8 min on 504ab4d, 48.6 min on 5a2e374 and 40.3 min
+       on 4002464, 8 cores; signoff sim carrier on 5a2e374.
 
 The supply path and the noise: review of the plan
 -------------------------------------------------

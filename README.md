@@ -99,10 +99,10 @@ process ranges are tabled in the datasheet, section "Operating conditions".
 |---|---|---|
 | signoff run signoff/pd_bgr_core.toml | 35 s | CI on fd06c81 |
 | signoff run signoff/pd_bgr_ea.toml | 31 s | CI on fd06c81 |
-| signoff run signoff/pitch_dew.toml | 39.6 min (40.9 min on 13801ea); signoff starts the runs in its own order, and the carrier bench (about 10 min on one thread) began about 22 min in (22.6 min on fd06c81) | CI on 504ab4d |
-| .ci/run, whole | 39.8 min on 504ab4d (287 passed, 0 failed) and 41.2 min on 13801ea, against the 25 aimed at (22.8 min on fd06c81, 29.4 min on 4ba29cb) | CI, 8 cores |
+| signoff run signoff/pitch_dew.toml | 40.1 min (39.6 min on 504ab4d, 40.9 min on 13801ea); signoff starts the runs in the order of the rows, the locked ones first, and the carrier bench began 22.7 min in and ran 15.2 min | CI on 4002464 |
+| .ci/run, whole | 40.3 min on 4002464 (287 passed, 0 failed), 48.6 min on 5a2e374, 39.8 min on 504ab4d and 41.2 min on 13801ea, against the 25 aimed at (22.8 min on fd06c81, 29.4 min on 4ba29cb) | CI on a clean clone, 8 cores |
 | conv, four conversions and the 151 µs wait for READY, each corner on one thread | tt 4.5, ss_cold 4.7, ff_hot 4.1 min (77 to over 95 min on f7b5909) | CI on fd06c81, beside the other benches |
-| carrier: one conversion on the digital clock and one on the carrier through the kit's clock buffer, one thread | tt 22.2 min among CI's other runs, 13.7 min in signoff sim (11.6 of them the conversion on the carrier) | .ci/run on a clean clone of 5a2e374; signoff sim carrier on 5a2e374 |
+| carrier: one conversion on the digital clock and one on the carrier through the kit's clock buffer, one thread | tt 15.2 min among CI's other runs (22.2 min on 5a2e374), 13.7 min in signoff sim (11.6 of them the conversion on the carrier) | CI on 4002464 and 5a2e374, clean clones; signoff sim carrier on 5a2e374 |
 | conv_temp: the whole circuit on transistors at 0, 27 and 70 °C, one thread each | 2.2 min | CI on fd06c81 |
 | model bench: block runs, one model conversion, one whole-circuit conversion on transistors | tt 2.7, ss_cold 2.7, ff_hot 2.6 min | CI on fd06c81 |
 | one model conversion, one thread, pinned to one CPU | 0.72 to 1.39 s | CI on fd06c81 (trim and model bench) |
@@ -115,7 +115,7 @@ clock inside the logic's wrapper, so it sets no time points, and COUNT is held b
 (design failures 48 and 49). The plan's 5 minutes are met. A model conversion hands over to Icarus at
 every carrier edge; across cores, with idle cores waking for each hand-over, it took about three times
 as long as on one, so every model session is now pinned to the CPU that the fewest other sessions hold
-(scripts/pdmodel.tcl, session_cpu). CI took 39.8 minutes on 504ab4d: it misses the 30 minutes that the
+(scripts/pdmodel.tcl, session_cpu). CI took 40.3 minutes on 4002464: it misses the 30 minutes that the
 house aims at and the 25 of review U8 (pending ci_time), and stays inside its 120. A trim run at tt takes 29.4 s on average
 but up to 35.5 s, and at ss_cold and ff_hot about half as long again as the 30 s aimed at, since they take
 block runs at two supplies; the unmet aims stand in signoff/pending.

@@ -429,5 +429,6 @@ oldest first. The runs named are scratch block runs during design unless a sign-
     minutes at tt (signoff sim on 5a2e374), since the kit's clock buffer switching sets steps of 14 ps at
     every edge, 95 to 134 time points a carrier cycle at 5.9 ms each (rusage on a copy of the deck);
     power-up and the conversion on the digital clock take 1.2 minutes. Fix: the carrier run's time-out is 60
-    minutes. Running the two conversions apart would save about a minute, so it no longer stands as the next
-    step for CI's time.
+    minutes; in a clean clone's CI of 4002464 it took 15.2 minutes, and CI 40.3 (287 passed, 0 failed).
+    Running the two conversions apart would save about a minute, so it no longer stands as the next step for
+    CI's time.
